@@ -1,0 +1,70 @@
+# Jujcap: 8-bit 250 MS/s differential switched-capacitor pipeline DAC, IHP SG13G2.
+#   make sim    the whole DAC at the typical corner: SFDR, power and full scale
+#   make test   what CI runs: netlists, logic, pytest, signoff run on all corners, the pending list
+#   make blocks the review findings' block benches at every corner (signoff sim, one bench at a time)
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
+PYTHON ?= python3
+CONFIG := signoff/jujcap.toml
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIB_TYP := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# Leaf cells, children before parents (leafnet.py checks a child's ports inside its parent).
+LEAVES := tgate unit clkgen stagebuf stagebuf_m1 stagebuf_7 refbuf driver bias
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlist logic sim test pytest signoff blocks clean
+all: netlist logic
+
+netlist: $(NETLISTS)
+
+# One netlist at a time (.NOTPARALLEL below): xschem runs started together can cut a netlist off.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) python/leafnet.py
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.full.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@test -s build/xschem/$*.full.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	$(PYTHON) python/leafnet.py build/xschem/$*.full.spice $* $@
+
+.NOTPARALLEL: $(NETLISTS)
+
+# The deskew register: gate netlist (Yosys, typical Liberty) as Verilog and as SPICE, and the RTL
+# compiled for d_cosim.
+logic: build/logic/deskew.spice build/rtl/deskew_cosim.vvp
+
+build/logic/deskew.v: rtl/jujcap_deskew.sv flow/synth.tcl
+	@mkdir -p build/logic
+	LIB=$(LIB_TYP) OUT=$@ yosys -q -l build/logic/synth.log -c flow/synth.tcl
+
+build/logic/deskew.spice: build/logic/deskew.v python/v2spice.py
+	$(PYTHON) python/v2spice.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+build/rtl/deskew_cosim.vvp: rtl/jujcap_deskew.sv tb/deskew_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s deskew_cosim tb/deskew_cosim.sv rtl/jujcap_deskew.sv
+
+pytest: logic
+	$(PYTHON) -m pytest -q tests
+
+# The whole DAC at typical (schematic netlists until the array is drawn).
+sim: netlist logic
+	signoff sim $(CONFIG) sfdr --corner tt
+	signoff sim $(CONFIG) swing --corner tt
+
+signoff: netlist logic
+	signoff run $(CONFIG)
+
+test: netlist logic pytest
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
+
+BLOCK_BENCHES ?=
+blocks: netlist logic
+	@for b in $(BLOCK_BENCHES); do for c in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim $(CONFIG) $$b --corner $$c; done; done
+
+clean:
+	rm -rf build

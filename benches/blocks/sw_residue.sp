@@ -1,0 +1,116 @@
+* sw_residue: signal-dependent charge left by a share switch and by an output switch (review R7)
+*
+* Share part: units U1 and U2 (the array's unit cell), U1's sn switch between their tops, both tops
+* precharged to the same V through their pcH switches (VRT pin on V), then the share switch closes for
+* one quarter and opens. With equal voltages no charge should move: what the tops hold after the
+* opening less what they held before the closing is the switch's own residue (channel charge split,
+* overlap feedthrough). Output part: stage-7 unit U7A precharged to V while an ideal switch (no
+* charge of its own) holds the 80 fF output node on the same top, so both carry the same pc kick;
+* the ideal switch opens, U7A's out switch closes for one period and opens: the output node's change
+* is the hand-over kick. U7B, the other path's unit, stays on the node with its out switch off.
+* V is stepped 0.10..0.26 V by 20 mV, and 0.27 V. Figures: the slope of each error against V, as a
+* gain in % (error volts per signal volt, = % of Cu per volt for the tops), and the kink, the largest
+* distance from the straight-line fit, in uV. Every top carries the far side of one more off 3 um
+* tgate, as in the array (the previous stage's sn switch).
+* Ideal phases: 50 ps edges, 150 ps gaps (50% to 50%), T = 1/fclk.
+.param TW={1/fclk} TG=150p TR=50p
+.csparam TW={1/fclk}
+.param VSIG=0.1
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VV VV 0 {VSIG}
+* precharge window (one period less the gap), share quarter, two output periods
+VPC  PC  0 PWL(0 0 {TG/2-TR/2} 0 {TG/2+TR/2} {vdd} {TW-TG/2-TR/2} {vdd} {TW-TG/2+TR/2} 0)
+VPCB PCB 0 PWL(0 {vdd} {TG/2-TR/2} {vdd} {TG/2+TR/2} 0 {TW-TG/2-TR/2} 0 {TW-TG/2+TR/2} {vdd})
+VSN  SN  0 PWL(0 0 {TW+TG/2-TR/2} 0 {TW+TG/2+TR/2} {vdd} {1.5*TW-TG/2-TR/2} {vdd} {1.5*TW-TG/2+TR/2} 0)
+VSNB SNB 0 PWL(0 {vdd} {TW+TG/2-TR/2} {vdd} {TW+TG/2+TR/2} 0 {1.5*TW-TG/2-TR/2} 0 {1.5*TW-TG/2+TR/2} {vdd})
+VOA  OA  0 PWL(0 0 {TW+TG/2-TR/2} 0 {TW+TG/2+TR/2} {vdd} {2*TW-TG/2-TR/2} {vdd} {2*TW-TG/2+TR/2} 0)
+VOAB OAB 0 PWL(0 {vdd} {TW+TG/2-TR/2} {vdd} {TW+TG/2+TR/2} 0 {2*TW-TG/2-TR/2} 0 {2*TW-TG/2+TR/2} {vdd})
+* ideal output hold: on until the pc switches are fully off, off before the out switch starts to turn on
+VRS  RS  0 PWL(0 {vdd} {TW-5p} {vdd} {TW} 0)
+
+* share: U1 --sn--> U2; U2's own sn switch off towards a top held at V
+XU1 T1 T2 VV VV PC PCB VSS VDD SN SNB VDD VSS unit
+XU2 T2 VV VV VV PC PCB VSS VDD VSS VDD VDD VSS unit
+XD1 VV T1 VSS VDD VDD VSS tgate
+
+* output: U7A onto OUT (80 fF for the driver gate); U7B's out switch off
+XU7A T7A OUT VV VV PC PCB VSS VDD OA OAB VDD VSS unit
+XU7B T7B OUT VV VV PC PCB VSS VDD VSS VDD VDD VSS unit
+XD7A VV T7A VSS VDD VDD VSS tgate
+XD7B VV T7B VSS VDD VDD VSS tgate
+COUT OUT 0 80f
+SRST OUT T7A RS 0 SWRST
+.model SWRST sw(vt={vdd/2} vh=0 ron=100 roff=1e15)
+
+.control
+set num_threads=1
+save v(T1) v(T2) v(OUT)
+let vlist = vector(10)*0.02 + 0.10
+let vlist[9] = 0.27
+let e1 = vector(10)
+let e2 = vector(10)
+let eo = vector(10)
+let tstop = 2.5*TW
+let tb = TW
+let ta = 1.75*TW
+let tob = TW + 25p
+let toa = 2.25*TW
+let i = 0
+while i < 10
+  let vs = vlist[i]
+  alterparam VSIG = $&vs
+  reset
+  tran 5p $&tstop 0 20p
+  meas tran t1b find v(T1) at=$&tb
+  meas tran t2b find v(T2) at=$&tb
+  meas tran t1a find v(T1) at=$&ta
+  meas tran t2a find v(T2) at=$&ta
+  meas tran ob find v(OUT) at=$&tob
+  meas tran oa find v(OUT) at=$&toa
+  let e1[i] = t1a - t1b
+  let e2[i] = t2a - t2b
+  let eo[i] = oa - ob
+  let i = i + 1
+end
+* least-squares line through each error against V; slope as a gain in %, kink = largest residual
+let mx = mean(vlist)
+let dx = vlist - mx
+let sxx = mean(dx*dx)
+let s1 = mean(dx*e1)/sxx
+let s2 = mean(dx*e2)/sxx
+let so = mean(dx*eo)/sxx
+let k1 = vecmax(abs(e1 - mean(e1) - s1*dx))
+let k2 = vecmax(abs(e2 - mean(e2) - s2*dx))
+let ko = vecmax(abs(eo - mean(eo) - so*dx))
+let sh_slope = 100*s1
+let sh_slope2 = 100*s2
+let sh_abs = 100*abs(s1)
+if abs(s2) > abs(s1)
+  let sh_abs = 100*abs(s2)
+end
+let sh_kink = 1e6*k1
+if k2 > k1
+  let sh_kink = 1e6*k2
+end
+let sh_err = 1e6*vecmax(abs(e1))
+if vecmax(abs(e2)) > vecmax(abs(e1))
+  let sh_err = 1e6*vecmax(abs(e2))
+end
+let out_slope = 100*so
+let out_abs = 100*abs(so)
+let out_kink = 1e6*ko
+let out_err = 1e6*vecmax(abs(eo))
+print vlist e1 e2 eo
+echo share_slope_from_pct = $&sh_slope
+echo share_slope_to_pct = $&sh_slope2
+echo share_slope_abs_pct = $&sh_abs
+echo share_kink_uv = $&sh_kink
+echo share_err_max_uv = $&sh_err
+echo out_slope_pct = $&out_slope
+echo out_slope_abs_pct = $&out_abs
+echo out_kink_uv = $&out_kink
+echo out_err_max_uv = $&out_err
+.endc
+.end

@@ -1,0 +1,163 @@
+"""Jujcap measurements: SFDR and its relatives from coherent points, DNL and INL from a static ramp.
+
+numpy and scipy. The functions take plain arrays; the post-scripts of the benches read the files that
+the decks write and call these.
+"""
+import numpy as np
+from scipy import fft, integrate
+
+BITS = 8
+CODES = 2 ** BITS
+
+
+def tone_codes(points=128, cycles=31, bits=BITS):
+    """The coherent test tone of the specification: code[n] = round(mid + mid sin(2 pi cycles n / points)),
+    mid = (2^bits - 1) / 2, so the codes span 0 .. 2^bits - 1 exactly."""
+    mid = (2 ** bits - 1) / 2
+    n = np.arange(points)
+    return np.rint(mid + mid * np.sin(2 * np.pi * cycles * n / points)).astype(int)
+
+
+def fold(k, points):
+    """The bin where frequency bin k lands after sampling at points per record (0 .. points/2)."""
+    k = k % points
+    return min(k, points - k)
+
+
+def spectrum(samples, cycles):
+    """Figures of a coherent record (no window): one tone at bin `cycles` of len(samples).
+
+    Returns a dict in dB: sfdr_dbc (tone against the largest other bin, DC excluded), sndr_db (tone
+    against the sum of all other bins but DC), hd2_dbc, hd3_dbc (folded harmonics), image_dbc (the
+    ping-pong image at fs/2 - fin), spur_bin (where the largest spur is).
+    """
+    x = np.asarray(samples, dtype=float)
+    points = len(x)
+    if points < 8 or not 0 < cycles < points / 2:
+        raise ValueError("need at least 8 points and a tone between DC and fs/2")
+    if np.gcd(int(cycles), points) != 1:
+        raise ValueError("cycles and points must be coprime for a coherent record")
+    power = np.abs(fft.rfft(x - x.mean())) ** 2
+    power[1:-1] *= 2                                # one-sided, Nyquist bin counted once
+    tone = power[cycles]
+    if tone <= 0:
+        raise ValueError("no tone at the expected bin")
+    rest = power.copy()
+    rest[0] = 0.0
+    rest[cycles] = 0.0
+    spur_bin = int(np.argmax(rest))
+
+    def dbc(k):
+        return 10 * np.log10(max(power[fold(k, points)], 1e-300) / tone)
+
+    return {
+        "sfdr_dbc": 10 * np.log10(tone / max(rest[spur_bin], 1e-300)),
+        "sndr_db": 10 * np.log10(tone / max(rest.sum(), 1e-300)),
+        "hd2_dbc": dbc(2 * cycles),
+        "hd3_dbc": dbc(3 * cycles),
+        "image_dbc": dbc(points // 2 - cycles),
+        "spur_bin": spur_bin,
+        "tone_rms": np.sqrt(tone) / points,           # rms of the tone, in the samples' unit
+    }
+
+
+def period_means(t, v, starts, period):
+    """Mean of v(t) over [s, s + period) for each start s, by trapezoids on the simulator's own points."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    means = []
+    for s in starts:
+        e = s + period
+        if s < t[0] or e > t[-1]:
+            raise ValueError(f"window {s:.4g}..{e:.4g} s lies outside the waveform")
+        inside = (t > s) & (t < e)
+        tt = np.concatenate(([s], t[inside], [e]))
+        vv = np.concatenate(([np.interp(s, t, v)], v[inside], [np.interp(e, t, v)]))
+        means.append(integrate.trapezoid(vv, tt) / period)
+    return np.array(means)
+
+
+def rising_edges(t, v, level):
+    """Times where v crosses level upwards, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def linearity(level_a, level_b):
+    """Static linearity of a ping-pong DAC from each code's level on path A and on path B.
+
+    Both paths are judged against one common endpoint line (through the mean of the two paths at
+    the lowest and at the highest code), so an offset between the paths counts as INL, and every step
+    between consecutive codes is judged in all four pairings A-A, B-B, A-B and B-A, since the DAC may
+    take code c on one path and c + 1 on the other. Returns a dict: lsb (volts), dnl[pairing] and
+    inl[path] arrays, and the largest magnitudes dnl_lsb, inl_lsb, ab_lsb (largest |A - B|), plus
+    the least step min_step_lsb (negative: not monotonic).
+    """
+    a = np.asarray(level_a, dtype=float)
+    b = np.asarray(level_b, dtype=float)
+    if a.shape != b.shape or a.ndim != 1 or len(a) < 3:
+        raise ValueError("need two equal 1-D level arrays of at least three codes")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("a level is not a number")
+    codes = len(a)
+    lo = (a[0] + b[0]) / 2
+    hi = (a[-1] + b[-1]) / 2
+    lsb = (hi - lo) / (codes - 1)
+    if lsb == 0:
+        raise ValueError("the endpoints are equal: no full scale")
+    line = lo + lsb * np.arange(codes)
+    paths = {"A": a, "B": b}
+    inl = {p: (v - line) / lsb for p, v in paths.items()}
+    dnl = {p + q: (paths[q][1:] - paths[p][:-1]) / lsb - 1 for p in "AB" for q in "AB"}
+    return {
+        "lsb": lsb,
+        "dnl": dnl,
+        "inl": inl,
+        "dnl_lsb": max(np.max(np.abs(d)) for d in dnl.values()),
+        "inl_lsb": max(np.max(np.abs(i)) for i in inl.values()),
+        "ab_lsb": float(np.max(np.abs(a - b)) / abs(lsb)),
+        "min_step_lsb": min(np.min(d) for d in dnl.values()) + 1,
+    }
+
+
+def falling_edges(t, v, level):
+    """Times where v crosses level downwards, by linear interpolation."""
+    return rising_edges(t, -np.asarray(v, dtype=float), -level)
+
+
+def read_wrdata(path, vectors):
+    """(t, [v1, v2, ...]) from a file that ngspice's wrdata wrote for `vectors` vectors of one run
+    (columns t v1 t v2 ...). Raises ValueError when the file does not hold that."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * vectors or len(data) < 10:
+        raise ValueError(f"{path} has {data.shape[1]} columns and {len(data)} rows; "
+                         f"expected {2 * vectors} columns")
+    t = data[:, 0]
+    for i in range(1, vectors):
+        if not np.array_equal(t, data[:, 2 * i]):
+            raise ValueError(f"{path}: vectors on different time axes")
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return t, [data[:, 2 * i + 1] for i in range(vectors)]
+
+
+def handovers(t, en_a, en_b, level, closing=True):
+    """Times where stage 7's output switches close (closing=True: an enable rises through level) or
+    open (falling), both paths merged, with the path of each ('A' or 'B'). Raises ValueError unless
+    the two paths alternate."""
+    edges = rising_edges if closing else falling_edges
+    a, b = edges(t, en_a, level), edges(t, en_b, level)
+    times = np.concatenate([a, b])
+    paths = np.array(["A"] * len(a) + ["B"] * len(b))
+    order = np.argsort(times)
+    times, paths = times[order], paths[order]
+    if len(times) < 2 or np.any(paths[1:] == paths[:-1]):
+        raise ValueError("the output switches of paths A and B do not alternate")
+    return times, paths
+
+
+def word_index(times, t0, period):
+    """Which clock period each time lies in, counted from rising edge 0 at t0 (floor)."""
+    return np.floor((np.asarray(times) - t0) / period + 1e-9).astype(int)

@@ -1,0 +1,51 @@
+* jj_core: the analog core of Jujcap, all but the deskew register.
+*   jj_timing  clock generator and the nine stage buffers (spice/timing.spice)
+*   jj_array   the differential ping-pong pipeline capacitor array (spice/array.spice)
+*   jj_analog  bias, the two reference buffers and the output driver (spice/analog.spice)
+* Ports: CLK (from the pin), D0..D7 (bit lines from the deskew register), CKD (the deskew register's clock),
+* the reference and bias pins, the outputs, supplies. Inner nets keep the names of the drive signals
+* (SN_k_p ...), the array outputs AOUTP/AOUTN (driver inputs) and the buffered references VRT/VRB, so that
+* benches can probe them as v(x<top>.xcore.<net>).
+.subckt jj_core CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD VREFT VREFB IBIAS OUTP OUTN VDD VSS
+Xtiming CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD
++ SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A
++ SN_M1_B SNB_M1_B PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B
++ SN_0_A SNB_0_A PH_0_A PHB_0_A PL_0_A PLB_0_A
++ SN_0_B SNB_0_B PH_0_B PHB_0_B PL_0_B PLB_0_B
++ SN_1_A SNB_1_A PH_1_A PHB_1_A PL_1_A PLB_1_A
++ SN_1_B SNB_1_B PH_1_B PHB_1_B PL_1_B PLB_1_B
++ SN_2_A SNB_2_A PH_2_A PHB_2_A PL_2_A PLB_2_A
++ SN_2_B SNB_2_B PH_2_B PHB_2_B PL_2_B PLB_2_B
++ SN_3_A SNB_3_A PH_3_A PHB_3_A PL_3_A PLB_3_A
++ SN_3_B SNB_3_B PH_3_B PHB_3_B PL_3_B PLB_3_B
++ SN_4_A SNB_4_A PH_4_A PHB_4_A PL_4_A PLB_4_A
++ SN_4_B SNB_4_B PH_4_B PHB_4_B PL_4_B PLB_4_B
++ SN_5_A SNB_5_A PH_5_A PHB_5_A PL_5_A PLB_5_A
++ SN_5_B SNB_5_B PH_5_B PHB_5_B PL_5_B PLB_5_B
++ SN_6_A SNB_6_A PH_6_A PHB_6_A PL_6_A PLB_6_A
++ SN_6_B SNB_6_B PH_6_B PHB_6_B PL_6_B PLB_6_B
++ SN_7_A SNB_7_A PH_7_A PHB_7_A PL_7_A PLB_7_A
++ SN_7_B SNB_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B
++ VDD VSS jj_timing
+Xarray VRT VRB AOUTP AOUTN
++ SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A
++ SN_M1_B SNB_M1_B PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B
++ SN_0_A SNB_0_A PH_0_A PHB_0_A PL_0_A PLB_0_A
++ SN_0_B SNB_0_B PH_0_B PHB_0_B PL_0_B PLB_0_B
++ SN_1_A SNB_1_A PH_1_A PHB_1_A PL_1_A PLB_1_A
++ SN_1_B SNB_1_B PH_1_B PHB_1_B PL_1_B PLB_1_B
++ SN_2_A SNB_2_A PH_2_A PHB_2_A PL_2_A PLB_2_A
++ SN_2_B SNB_2_B PH_2_B PHB_2_B PL_2_B PLB_2_B
++ SN_3_A SNB_3_A PH_3_A PHB_3_A PL_3_A PLB_3_A
++ SN_3_B SNB_3_B PH_3_B PHB_3_B PL_3_B PLB_3_B
++ SN_4_A SNB_4_A PH_4_A PHB_4_A PL_4_A PLB_4_A
++ SN_4_B SNB_4_B PH_4_B PHB_4_B PL_4_B PLB_4_B
++ SN_5_A SNB_5_A PH_5_A PHB_5_A PL_5_A PLB_5_A
++ SN_5_B SNB_5_B PH_5_B PHB_5_B PL_5_B PLB_5_B
++ SN_6_A SNB_6_A PH_6_A PHB_6_A PL_6_A PLB_6_A
++ SN_6_B SNB_6_B PH_6_B PHB_6_B PL_6_B PLB_6_B
++ SN_7_A SNB_7_A PH_7_A PHB_7_A PL_7_A PLB_7_A
++ SN_7_B SNB_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B
++ VDD VSS jj_array
+Xanalog VREFT VREFB IBIAS AOUTP AOUTN OUTP OUTN VRT VRB VDD VSS jj_analog
+.ends jj_core

@@ -1,0 +1,54 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -150 0 0 {name=p1 lab=A}
+C {iopin.sym} -300 -120 0 0 {name=p2 lab=B}
+C {ipin.sym} -300 -90 0 0 {name=p3 lab=EN}
+C {ipin.sym} -300 -60 0 0 {name=p4 lab=ENB}
+C {iopin.sym} -300 -30 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=MN
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 120 90 180 90 {lab=A}
+C {lab_pin.sym} 180 90 0 1 {name=l_58245388 sig_type=std_logic lab=A}
+N 120 150 180 150 {lab=B}
+C {lab_pin.sym} 180 150 0 1 {name=l_39543486 sig_type=std_logic lab=B}
+N 80 120 40 120 {lab=EN}
+C {lab_pin.sym} 40 120 0 0 {name=l_22756245 sig_type=std_logic lab=EN}
+N 120 120 150 120 {lab=VSS}
+C {lab_pin.sym} 150 120 0 1 {name=l_97683322 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=MP
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 120 -90 180 -90 {lab=A}
+C {lab_pin.sym} 180 -90 0 1 {name=l_8888426 sig_type=std_logic lab=A}
+N 120 -150 180 -150 {lab=B}
+C {lab_pin.sym} 180 -150 0 1 {name=l_27480730 sig_type=std_logic lab=B}
+N 80 -120 40 -120 {lab=ENB}
+C {lab_pin.sym} 40 -120 0 0 {name=l_26673408 sig_type=std_logic lab=ENB}
+N 120 -120 150 -120 {lab=VDD}
+C {lab_pin.sym} 150 -120 0 1 {name=l_70506033 sig_type=std_logic lab=VDD}
+T {MN 3/0.13: carries the signal (array works at 0.10-0.27 V).
+Ron 0.87 kohm at 0.27 V, ss_cold 1.08 V (2.6 kohm*um):
+share tau = Ron*(1.1 Cu+Cpar)/2 = 0.15 ns, 12 tau in a 1.8 ns quarter
+(budget 1.3 kohm); L minimum for speed and least channel charge.} 260 90 0 0 0.25 0.25 {}
+T {MP 3/0.13 = MN: off over 0.10-0.27 V (Vsg <= 0.27 V) except
+partly at ff_hot; sized equal to MN so its gate overlap charge
+cancels MN's at each edge (ENB falls as EN rises).} 260 -150 0 0 0.25 0.25 {}
+T {tgate: array transmission gate A-B, on when EN=1/ENB=0.
+Symmetric (ng=1) so a share switch splits its charge evenly.} -300 -220 0 0 0.3 0.3 {}
