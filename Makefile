@@ -13,7 +13,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB_TYP := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Leaf cells, children before parents (leafnet.py checks a child's ports inside its parent).
-LEAVES := tgate unit clkgen stagebuf stagebuf_m1 stagebuf_7 refbuf driver bias
+LEAVES := tgate tgate_h unit unit_7 clkgen stagebuf stagebuf_m1 stagebuf_7 refbuf driver bias
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 

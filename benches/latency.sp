@@ -1,9 +1,8 @@
 * Jujcap latency bench: the whole DAC (deskew register as RTL in d_cosim). After 12 words of code 0:
 *  - each bit alone pulsed high for one word on a base of code 0, twice (the two pulses three words
-*    apart, so one falls on path A and one on path B), bits 0 to 7 (48 words);
-*  - nine words of 255 (the output recursion settles from the full-scale step to well under 0.1 LSB),
-*    then each bit alone pulsed low on a base of 255 the same way (57 words);
-*  - full-scale steps 255 -> 0 -> 255 ... every three words, so they fall on both paths (30 words).
+*    apart, so one falls on path A and one on path B), bits 0 to 7 (48 words); every pulse is a rising and
+*    then a falling step of that bit alone;
+*  - full-scale steps 0 -> 255 -> 0 ... every three words, so they fall on both paths (30 words).
 * python/post_latency.py reads the codes back from the D pins at each rising CLK edge, takes one output
 * point per period (the mean of v(OUTP) - v(OUTN) from an output switch's closing), finds the overall
 * latency as the lag of the peak of the cross-correlation of code steps with output steps (review R8),
@@ -14,16 +13,17 @@
 .param t0 = {3*tck}
 .param tsu = 0.6n th = 0.6n
 .func lw(m) {u(0.5 - (m - 3*floor(m/3))) * pow(2, floor(m/6))}
-.func lwd(m) {u(m+0.5)*u(47.5-m)*lw(m) + u(m-47.5)*u(104.5-m)*(255 - u(m-56.5)*lw(m-57)) + u(m-104.5)*255*(floor((m-105)/3) - 2*floor((m-105)/6))}
+.func lwd(m) {u(m+0.5)*u(47.5-m)*lw(m) + u(m-47.5)*255*(1 - (floor((m-48)/3) - 2*floor((m-48)/6)))}
 .func word(n) {lwd(n - 12)}
 .model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=1e-12
 
 .include benches/include/dac_rtl.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
+.include benches/include/options.spice
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
 
-.tran 20p {t0 + 150*tck}
+.tran 200p {t0 + 100*tck}
 .control
 save v(outp) v(outn) v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 run

@@ -18,18 +18,19 @@
 .include benches/include/dac_rtl.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
+.include benches/include/options.spice
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
 
 .control
 save v(xdut.xcore.aoutp) v(xdut.xcore.aoutn) v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b)
-let tstop = tstop1[0]
-tran 20p $&tstop
+let tstop = tstop1
+tran 200p $&tstop
 let va = v(xdut.xcore.aoutp) - v(xdut.xcore.aoutn)
 wrdata settle_fast.txt va v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b)
 alterparam slow = 2
 reset
 let tstop2 = 2 * tstop
-tran 40p $&tstop2
+tran 200p $&tstop2
 let va = v(xdut.xcore.aoutp) - v(xdut.xcore.aoutn)
 wrdata settle_slow.txt va v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b)
 .endc

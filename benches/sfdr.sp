@@ -12,6 +12,7 @@
 .param nwords = 146                     $ 10 warm-up words + 7 periods of latency + 128 + 1
 .param tstop = {t0 + nwords*tck}
 .csparam tck = {tck}
+.csparam vsup = {vdd}
 .func word(n) {floor(127.5 + 127.5 * sin(2 * pi * 31 * n / 128) + 0.5)}
 
 .include build/logic/deskew.spice
@@ -23,9 +24,10 @@
 .include benches/include/dpins.spice
 
 .include benches/include/pins.spice
+.include benches/include/options.spice
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
-.tran 20p {tstop}
+.tran 200p {tstop}
 .control
 save v(outp) v(outn) v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b) i(vdd) i(vreft) i(vrefb) v(ibias)
 run
@@ -35,7 +37,7 @@ meas tran idd avg i(vdd) from=$&tfrom to=$&tend
 meas tran irt avg i(vreft) from=$&tfrom to=$&tend
 meas tran irb avg i(vrefb) from=$&tfrom to=$&tend
 meas tran vb avg v(ibias) from=$&tfrom to=$&tend
-let pw = -idd * v(vdd)[0] - irt * 0.27 - irb * 0.10 + vb * 50e-6
+let pw = -idd * vsup - irt * 0.27 - irb * 0.10 + vb * 50e-6
 let power_mw = pw * 1e3
 echo "power_mw = $&power_mw"
 let vout = v(outp) - v(outn)

@@ -14,9 +14,10 @@
 .include benches/include/dac_rtl.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
+.include benches/include/options.spice
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
 
-.tran 20p {t0 + 36*tck}
+.tran 200p {t0 + 36*tck}
 .control
 save v(outp) v(outn) v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b)
 run

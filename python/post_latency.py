@@ -57,7 +57,7 @@ def main():
     latency = lags[int(np.argmax(score))]
     events = [i for i in range(12, len(dc))
               if dc[i] != 0 and i + latency + 1 < len(dy) and np.all(np.isfinite(dy[i + latency - 1:i + latency + 2]))]
-    if len(events) < 40:
+    if len(events) < 36:                               # 16 pulses (32 events) and 4 full steps at least
         sys.exit(f"post_latency: only {len(events)} events within the run")
     full = [i for i in events if abs(dc[i]) >= 250]
     lsb = np.nanmedian([abs(dy[i + latency]) / abs(dc[i]) for i in full]) if full else np.nan

@@ -6,7 +6,10 @@
 * the reference and bias pins, the outputs, supplies. Inner nets keep the names of the drive signals
 * (SN_k_p ...), the array outputs AOUTP/AOUTN (driver inputs) and the buffered references VRT/VRB, so that
 * benches can probe them as v(x<top>.xcore.<net>).
-.subckt jj_core CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD VREFT VREFB IBIAS OUTP OUTN VDD VSS
+* The supply port is called VDDC here, not VDD: ngspice 45 replaces a node token named like a parameter
+* (vdd) by the parameter's value where it stands at position 100 or later of an instance line, and the
+* lines of Xtiming and Xarray are longer than that (found by the timing group: jj_timing was left unpowered).
+.subckt jj_core CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD VREFT VREFB IBIAS OUTP OUTN VDDC VSS
 Xtiming CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD
 + SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A
 + SN_M1_B SNB_M1_B PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B
@@ -26,7 +29,7 @@ Xtiming CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD
 + SN_6_B SNB_6_B PH_6_B PHB_6_B PL_6_B PLB_6_B
 + SN_7_A SNB_7_A PH_7_A PHB_7_A PL_7_A PLB_7_A
 + SN_7_B SNB_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B
-+ VDD VSS jj_timing
++ VDDC VSS jj_timing
 Xarray VRT VRB AOUTP AOUTN
 + SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A
 + SN_M1_B SNB_M1_B PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B
@@ -46,6 +49,6 @@ Xarray VRT VRB AOUTP AOUTN
 + SN_6_B SNB_6_B PH_6_B PHB_6_B PL_6_B PLB_6_B
 + SN_7_A SNB_7_A PH_7_A PHB_7_A PL_7_A PLB_7_A
 + SN_7_B SNB_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B
-+ VDD VSS jj_array
-Xanalog VREFT VREFB IBIAS AOUTP AOUTN OUTP OUTN VRT VRB VDD VSS jj_analog
++ VDDC VSS jj_array
+Xanalog VREFT VREFB IBIAS AOUTP AOUTN OUTP OUTN VRT VRB VDDC VSS jj_analog
 .ends jj_core

@@ -7,8 +7,11 @@
 *   stage 7:          path A  QS = H0 (out), QP = Q2 (pc), QL = Q1 (latch)
 *                     path B  QS = H2,       QP = Q0,      QL = Q3
 * Inner nets Q0..Q3, H0..H3 keep their names so that benches can probe v(x<inst>.q0) etc.
-* cwq: wiring capacitance of each phase line along the array (estimate until the array layout
-* exists: about 400 um of metal at 0.15 fF/um); set cwq=0 once extracted wiring is added.
+* CwQ*/CwH*: 60 fF of wiring on each phase line along the array (estimate until the array layout
+* exists: about 400 um of metal at 0.15 fF/um); remove them once extracted wiring is added.
+* An instance of jj_timing has 121 tokens: ngspice 45 replaces a node token named like a parameter
+* (VDD, with signoff's .param vdd) by {vdd} from token 100 on, so name the supply net of the instance
+* otherwise (VDDC in jj_core, vsup in benches/blocks/timing_phases.sp).
 .subckt jj_timing CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD
 + SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A
 + SN_M1_B SNB_M1_B PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B
@@ -28,16 +31,16 @@
 + SN_6_B SNB_6_B PH_6_B PHB_6_B PL_6_B PLB_6_B
 + SN_7_A SNB_7_A PH_7_A PHB_7_A PL_7_A PLB_7_A
 + SN_7_B SNB_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B
-+ VDD VSS cwq=60f
++ VDD VSS
 Xclkgen CLK Q0 Q1 Q2 Q3 H0 H1 H2 H3 CKD VDD VSS clkgen
-CwQ0 Q0 VSS {cwq}
-CwQ1 Q1 VSS {cwq}
-CwQ2 Q2 VSS {cwq}
-CwQ3 Q3 VSS {cwq}
-CwH0 H0 VSS {cwq}
-CwH1 H1 VSS {cwq}
-CwH2 H2 VSS {cwq}
-CwH3 H3 VSS {cwq}
+CwQ0 Q0 VSS 60f
+CwQ1 Q1 VSS 60f
+CwQ2 Q2 VSS 60f
+CwQ3 Q3 VSS 60f
+CwH0 H0 VSS 60f
+CwH1 H1 VSS 60f
+CwH2 H2 VSS 60f
+CwH3 H3 VSS 60f
 * stage -1: no bit (both sides start every word at VRB)
 Xs_M1 Q0 H1 Q2 H3 SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A SN_M1_B SNB_M1_B PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B VDD VSS stagebuf_m1
 * stage 0: QS_A QP_A QS_B QP_B D

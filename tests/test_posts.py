@@ -26,15 +26,13 @@ def post(script, folder, fclk=2.5e8, vdd=1.2):
 
 
 def latency_codes():
-    """The latency bench's word sequence (benches/latency.sp, lwd): single-bit pulses up and down on both
-    paths, then full-scale steps."""
+    """The latency bench's word sequence (benches/latency.sp, lwd): single-bit pulses on both paths, then
+    full-scale steps both ways on both paths."""
     words = [0] * 12
     for m in range(48):
         words.append((1 << (m // 6)) if m % 3 == 0 else 0)
-    for m in range(48, 105):
-        words.append(255 - ((1 << ((m - 57) // 6)) if m >= 57 and (m - 57) % 3 == 0 else 0))
-    for m in range(105, 138):
-        words.append(255 * (((m - 105) // 3) % 2))
+    for m in range(48, 88):
+        words.append(255 * (1 - ((m - 48) // 3) % 2))
     return words
 
 

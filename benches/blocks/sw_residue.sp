@@ -1,18 +1,19 @@
 * sw_residue: signal-dependent charge left by a share switch and by an output switch (review R7)
 *
-* Share part: units U1 and U2 (the array's unit cell), U1's sn switch between their tops, both tops
+* Share part: units U1 and U2 (the array's unit cell), U1's sn pair between their tops, both tops
 * precharged to the same V through their pcH switches (VRT pin on V), then the share switch closes for
 * one quarter and opens. With equal voltages no charge should move: what the tops hold after the
 * opening less what they held before the closing is the switch's own residue (channel charge split,
-* overlap feedthrough). Output part: stage-7 unit U7A precharged to V while an ideal switch (no
-* charge of its own) holds the 80 fF output node on the same top, so both carry the same pc kick;
-* the ideal switch opens, U7A's out switch closes for one period and opens: the output node's change
-* is the hand-over kick. U7B, the other path's unit, stays on the node with its out switch off.
-* V is stepped 0.10..0.26 V by 20 mV, and 0.27 V. Figures: the slope of each error against V, as a
-* gain in % (error volts per signal volt, = % of Cu per volt for the tops), and the kink, the largest
-* distance from the straight-line fit, in uV. Every top carries the far side of one more off 3 um
-* tgate, as in the array (the previous stage's sn switch).
-* Ideal phases: 50 ps edges, 150 ps gaps (50% to 50%), T = 1/fclk.
+* overlap feedthrough).
+* Output part: stage-7 unit U7A (unit_7, output switch one 1.5 um tgate_h) precharged to V while an ideal switch (no charge of its own) holds the
+* 80 fF output node on the same top, so both carry the same precharge kick; the ideal switch opens,
+* U7A's out switch closes for one period and opens: the output node's change is the hand-over kick.
+* U7B, the other path's unit, stays on the node with its out switch off.
+* Every top carries the far side of an off pair of 1.5 um tgate_h, as in the array (the previous
+* stage's sn pair). Ideal phases: 50 ps edges, 150 ps gaps (50% to 50%), T = 1/fclk.
+* V is stepped 0.10..0.26 V by 20 mV, and 0.27 V. Figures: the slope of each error against V as a gain
+* in ppm/V (error volts per signal volt; for the tops the same as ppm of Cu per volt; the budget
+* 0.02 %/V is 200 ppm/V), and the kink, the largest distance from the straight-line fit, in uV.
 .param TW={1/fclk} TG=150p TR=50p
 .csparam TW={1/fclk}
 .param VSIG=0.1
@@ -33,13 +34,16 @@ VRS  RS  0 PWL(0 {vdd} {TW-5p} {vdd} {TW} 0)
 * share: U1 --sn--> U2; U2's own sn switch off towards a top held at V
 XU1 T1 T2 VV VV PC PCB VSS VDD SN SNB VDD VSS unit
 XU2 T2 VV VV VV PC PCB VSS VDD VSS VDD VDD VSS unit
-XD1 VV T1 VSS VDD VDD VSS tgate
+XD1a VV T1 VSS VDD VDD VSS tgate_h
+XD1b VV T1 VSS VDD VDD VSS tgate_h
 
 * output: U7A onto OUT (80 fF for the driver gate); U7B's out switch off
-XU7A T7A OUT VV VV PC PCB VSS VDD OA OAB VDD VSS unit
-XU7B T7B OUT VV VV PC PCB VSS VDD VSS VDD VDD VSS unit
-XD7A VV T7A VSS VDD VDD VSS tgate
-XD7B VV T7B VSS VDD VDD VSS tgate
+XU7A T7A OUT VV VV PC PCB VSS VDD OA OAB VDD VSS unit_7
+XU7B T7B OUT VV VV PC PCB VSS VDD VSS VDD VDD VSS unit_7
+XD7Aa VV T7A VSS VDD VDD VSS tgate_h
+XD7Ab VV T7A VSS VDD VDD VSS tgate_h
+XD7Ba VV T7B VSS VDD VDD VSS tgate_h
+XD7Bb VV T7B VSS VDD VDD VSS tgate_h
 COUT OUT 0 80f
 SRST OUT T7A RS 0 SWRST
 .model SWRST sw(vt={vdd/2} vh=0 ron=100 roff=1e15)
@@ -84,11 +88,11 @@ let so = mean(dx*eo)/sxx
 let k1 = vecmax(abs(e1 - mean(e1) - s1*dx))
 let k2 = vecmax(abs(e2 - mean(e2) - s2*dx))
 let ko = vecmax(abs(eo - mean(eo) - so*dx))
-let sh_slope = 100*s1
-let sh_slope2 = 100*s2
-let sh_abs = 100*abs(s1)
+let sh_slope = 1e6*s1
+let sh_slope2 = 1e6*s2
+let sh_abs = 1e6*abs(s1)
 if abs(s2) > abs(s1)
-  let sh_abs = 100*abs(s2)
+  let sh_abs = 1e6*abs(s2)
 end
 let sh_kink = 1e6*k1
 if k2 > k1
@@ -98,18 +102,18 @@ let sh_err = 1e6*vecmax(abs(e1))
 if vecmax(abs(e2)) > vecmax(abs(e1))
   let sh_err = 1e6*vecmax(abs(e2))
 end
-let out_slope = 100*so
-let out_abs = 100*abs(so)
+let out_slope = 1e6*so
+let out_abs = 1e6*abs(so)
 let out_kink = 1e6*ko
 let out_err = 1e6*vecmax(abs(eo))
 print vlist e1 e2 eo
-echo share_slope_from_pct = $&sh_slope
-echo share_slope_to_pct = $&sh_slope2
-echo share_slope_abs_pct = $&sh_abs
+echo share_slope_from_ppm = $&sh_slope
+echo share_slope_to_ppm = $&sh_slope2
+echo share_slope_abs_ppm = $&sh_abs
 echo share_kink_uv = $&sh_kink
 echo share_err_max_uv = $&sh_err
-echo out_slope_pct = $&out_slope
-echo out_slope_abs_pct = $&out_abs
+echo out_slope_ppm = $&out_slope
+echo out_slope_abs_ppm = $&out_abs
 echo out_kink_uv = $&out_kink
 echo out_err_max_uv = $&out_err
 .endc

@@ -3,19 +3,31 @@
 * CLK from 50 ohm with 50 ps edges at {fclk}; bit lines D0..D7 from ideal sources that change at the
 * start of their latch quarters (CLK edge + tdd; odd stages latch in Q0/Q2 = CLK high, even stages
 * and stage 7 in Q1/Q3 = CLK low). Pattern: D_k has a period of 4 words (k = 0..3) or 8 words
-* (k = 4..7), so each path of each stage latches both values; odd stages start inverted.
+* (k = 4..7), so each path of each stage latches both values; odd stages start half a pattern later.
+* Start as the whole-DAC benches do (benches/include/pins.spice): a DC operating point with VDD at its
+* full value and CLK low until its first rising edge at 2 ns. The clkgen's parity has one DC solution
+* (its latch B holds 0 through a half keeper), so the first edge starts Q0; each stage buffer's closed
+* bit latch holds bit = 1 at DC the same way. The log must show no fallback to a transient operating point.
 * Loads: each drive signal carries the gate capacitance of the switches it drives in jj_array,
 * as linear capacitors (charge-equivalent, probed on the kit: 2.0/0.13 um NMOS with its channel at
 * 0.2 V takes 3.3 fF at ff_hot, 3.1 fF at tt, 2.9 fF at ss_cold; the PMOS, never inverted over
-* 0.10-0.27 V, 2.0 fF) plus kwire for wiring. Widths are parameters (um of switch NMOS = PMOS):
+* 0.10-0.27 V, 2.0 fF; cgn, cgp below are per um of width) plus kwire for wiring. Widths are
+* parameters (um of switch NMOS, = PMOS), so the array group's sizes can be followed:
 *   wsn   share switch, per side (x2: P and N side)         array now: 3 um
 *   wpch  pcH, wpcl pcL per side (PH drives P pcH + N pcL)  array now: 6 um, 3 um
-*   wpc7  stage 7's precharge switches per signal, both sides  (brief: about 3x: 3 x 6 um)
+*   wpc7  stage 7's precharge switches per signal, both sides: 18 um, twice the array's present 9 um
+*         and 1.5x the brief's first cut (3 x 2 x 2 um), margin in case R2 widens them
 *   wdum7 NMOS dummies on the output switch's SNB, both sides (half-size each side of each switch)
 * Post-script benches/blocks/timing_phases_post.py prints the figures from timing_phases.raw.
+* Run time: about 3 minutes a corner on one core (second cut of the timing leaves, 795 MOS, 50 ns).
 .param cgn=1.65f cgp=1.0f kwire=1.3
 .param wsn=3 wpch=6 wpcl=3 wpc7=18 wdum7=6
 .param tdd=0.6n
+* 1 Tohm from every node to ground: the many dynamic and stack-internal nodes carry femtoamperes at
+* ss_cold, and without it the operating point failed there (gmin and source stepping, then the transient
+* op). It draws at most 1.3 pA a node, below one minimum device's leakage at the hot corners, and moves a
+* 10 fF dynamic node by 0.5 mV over a quarter.
+.options rshunt=1e12
 .param tstop={2n + 12/fclk}
 .include spice/timing.spice
 
@@ -29,7 +41,10 @@ Cpl PL 0 {kwire*cgn*wpll}
 Cplb PLB 0 {kwire*cgp*wpll}
 .ends jt_load
 
-Vdd VDD 0 pwl(0 0 1n {vdd})
+* The supply node is not called VDD: ngspice (45) replaces a node token that has the name of a
+* parameter (here vdd) by {vdd} when it stands at position 100 or later of an instance line, and
+* the 121-token line of Xtim then leaves jj_timing unpowered.
+Vdd vsup 0 {vdd}
 Vclk clks 0 pulse(0 {vdd} {2n} 50p 50p {0.5/fclk-50p} {1/fclk})
 Rclk clks CLK 50
 
@@ -61,7 +76,7 @@ Xtim CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD
 + SN_6_B SNB_6_B PH_6_B PHB_6_B PL_6_B PLB_6_B
 + SN_7_A SNB_7_A PH_7_A PHB_7_A PL_7_A PLB_7_A
 + SN_7_B SNB_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B
-+ VDD 0 jj_timing
++ vsup 0 jj_timing
 Cckd CKD 0 200f
 * loads: stage -1 drives pcH on both sides with PH (held low) and pcL on both sides with PL
 XL_M1_A SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A jt_load wsnl={2*wsn} wphl={2*wpch} wpll={2*wpcl}
@@ -87,7 +102,7 @@ XL_7_B SN_7_B SNB_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B jt_load wsnl={2*wsn} wphl={w
 
 .control
 set num_threads=1
-save CLK CKD D0 D1 D2 D3 D4 D5 D6 D7 VDD i(Vdd) xtim.q0 xtim.q1 xtim.q2 xtim.q3 xtim.h0 xtim.h1 xtim.h2 xtim.h3
+save CLK CKD D0 D1 D2 D3 D4 D5 D6 D7 vsup i(Vdd) xtim.q0 xtim.q1 xtim.q2 xtim.q3 xtim.h0 xtim.h1 xtim.h2 xtim.h3
 save SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A SN_M1_B SNB_M1_B PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B
 save SN_0_A SNB_0_A PH_0_A PHB_0_A PL_0_A PLB_0_A SN_0_B SNB_0_B PH_0_B PHB_0_B PL_0_B PLB_0_B
 save SN_1_A SNB_1_A PH_1_A PHB_1_A PL_1_A PLB_1_A SN_1_B SNB_1_B PH_1_B PHB_1_B PL_1_B PLB_1_B

@@ -1,0 +1,59 @@
+"""Datasheet plots from a run's files (generated PNGs: docs/plots/*.png are written by this script).
+
+    python3 python/plots.py spectrum RUN_FOLDER docs/plots/sfdr_tt.png   (sfdr_points.txt of an sfdr run)
+    python3 python/plots.py static RUN_FOLDER docs/plots/static_tt.png   (levels.txt of a static run)
+
+Needs matplotlib (not in CI: plots are made by `make plots` for the docs). Each plot's title names the run
+folder it was drawn from.
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+
+def spectrum(folder, out):
+    points = np.loadtxt(Path(folder) / "sfdr_points.txt")
+    got = measure.spectrum(points, 31)
+    power = np.abs(np.fft.rfft(points - points.mean())) ** 2
+    power[1:-1] *= 2
+    db = 10 * np.log10(np.maximum(power / power[31], 1e-12))
+    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    ax.vlines(np.arange(len(db)), -120, db, lw=1.2)
+    ax.set_ylim(-90, 5)
+    ax.set_xlabel("bin (128 points, tone at bin 31)")
+    ax.set_ylabel("dBc")
+    ax.set_title(f"SFDR {got['sfdr_dbc']:.1f} dBc, SNDR {got['sndr_db']:.1f} dB\n{folder}", fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def static(folder, out):
+    levels = np.loadtxt(Path(folder) / "levels.txt")
+    got = measure.linearity(levels[:, 1], levels[:, 2])
+    fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True)
+    for name, d in got["dnl"].items():
+        a.plot(np.arange(1, 256), d, lw=0.8, label=name)
+    for name, i in got["inl"].items():
+        b.plot(np.arange(256), i, lw=0.8, label=f"path {name}")
+    a.set_ylabel("DNL (LSB)")
+    b.set_ylabel("INL (LSB)")
+    b.set_xlabel("code")
+    a.legend(fontsize=7, ncol=4)
+    b.legend(fontsize=7)
+    a.set_title(f"DNL {got['dnl_lsb']:.3f} LSB, INL {got['inl_lsb']:.3f} LSB\n{folder}", fontsize=8)
+    for ax in (a, b):
+        ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+if __name__ == "__main__":
+    {"spectrum": spectrum, "static": static}[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -25,3 +25,133 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Cause: the cell models need timing-check support that Icarus lacks.
 - Fix: the gate netlist is flattened by Yosys into the cells' Liberty functions (flow/glsim.tcl) and run
   on the same bench as the RTL (tb/run_rtl.sh): 0 failures of 31,955 checks on both.
+
+## A long instance line left the clock generator and stage buffers unpowered
+- Symptom: in the first whole-DAC run every quarter phase stayed at 0 V while CLK toggled; the timing
+  group saw its bench's supply current at zero.
+- Cause: ngspice 45 replaces a node token that has the name of a parameter (here `vdd`, with `.param vdd`
+  from the corner) by the parameter's value where the token stands at position 100 or later of an
+  instance line. The instance lines of `jj_timing` (121 tokens) and `jj_array` (114) end with VDD.
+- Fix: the core's supply port is `VDDC` (spice/core.spice), the block benches name their supply `vsup`,
+  and the comment in core.spice says why. Found by the timing group; reproduction decks were kept in its
+  scratch folder.
+
+## Every phase stuck at 0 V in the clock generator's first cut
+- Symptom: the clock generator's outputs never moved.
+- Cause: ngspice is case-blind: an inner net `q0` and the port `Q0` were one net.
+- Fix: inner nets renamed (`q0n`), and the schematic generator checks for names that differ only in case.
+
+## Clock generator's operating point failed at ss_cold
+- Symptom: "timestep too small, trouble with node clk" at the start of the block bench at ss_cold.
+- Cause: the parity latches are bistable and the clock was already running at t = 0.
+- Fix: the block bench ramps its supply over 1 ns and starts CLK at 2 ns; the whole-DAC benches start
+  CLK two periods after t = 0.
+
+## Stage buffer edges too slow, complements skewed (first cut)
+- Symptom: 130 ps edges on stage 7's SNB and 67-82 ps elsewhere at tt; X/XB skew 20-36 ps.
+- Cause: a small NOR drove the phase splitter directly; a transmission gate passes falling edges faster
+  than rising ones.
+- Fix: a buffer after the NOR, drivers sized to their loads, the splitter's transmission gate with its
+  PMOS 2.5 times its NMOS and a weak cross-coupled pair: 77 ps worst edge, 12 ps worst skew.
+
+## Stage 7's switch pulse at the 1.75 ns limit at ss
+- Symptom: the shortest switch pulse was 1.751 ns at the ss corners.
+- Cause: the NOR sizing added 28 ps of break-before-make on a 199 ps gap.
+- Fix: balanced NORs and most of the non-overlap gap set by an rppd RC (whose spread over corners is 1.6
+  against 2.2 for gate delays): 1.791 ns.
+
+## H phases ended after the quarter they bridge
+- Symptom: H ended 16 ps after Q(i+1) ended, against the interface.
+- Cause: discharging the PMOS stack node slowed H's fall.
+- Fix: a 1 um NMOS on the input that ends H: H now lies 9-28 ps inside Qi..Q(i+1).
+
+## Path A/B offset from the output switches
+- Symptom: with mismatch, path A's levels stood 0.28-0.34 LSB from path B's, and the cross-path DNL
+  reached 0.35 LSB (tt, two samples).
+- Cause: each of the four output switches borrows about 3 fC of channel charge from the output node while
+  on; the kit's length and threshold mismatch of that charge is a constant offset per path.
+- Fix: the output switch is half of a share pair (1.5 um); the other half stays off so that the top plate
+  carries the same devices as in every other stage. A/B spread down to about 0.075 LSB over six seeds; the
+  held-off half leaves a -45 to -108 ppm ratio error at the 6/7 pair (0.05-0.08 LSB of DNL at 127/128),
+  cause not found yet.
+
+## Half-size dummy on the output node did not cancel the output switch's kick
+- Symptom: a 1.5 um NMOS dummy cut the signal-dependent kick from 0.58 to 0.14 %/V at tt; a 2.1 um one gave
+  0.015 %/V at tt but -0.17, -0.12 and +0.25 %/V at the other corners and a larger kink at ff_hot.
+- Cause: how an opening switch splits its charge depends on the corner.
+- Fix: no dummy; the output switch's residue stays a listed miss (review R7).
+
+## Block benches that measured something else
+- sw_residue: the output node was not preset, then the slope included the precharge kick; an ideal,
+  charge-free switch now holds the output node on the unit's top through the precharge opening.
+- msb_pc: leakage through an off switch during the extra 1 ns (0.37 nA at ff_hot) counted as settling
+  error (118 ppm); each top is now read 0.2 ns after its own window closes.
+- An AC bench of top-plate capacitance showed 0.2-0.8 fF differences even between A and B of one stage:
+  an off switch's small-signal capacitance depends on microvolts across it at the operating point. Dropped;
+  the share-ratio transient is the measure.
+- timing_phases counted eight false bit errors in precharge windows cut off at the ends of the run; the
+  check now covers only whole windows.
+
+## Driver: tail headroom, then HD3
+- Symptom: with the plan's 55 um pair at 2 x 1.5 mA the tails kept only 0.07-0.09 V at ss_cold (rule 0.12
+  V); with that fixed, HD3 stayed near -48 dBc at every corner against the -55 dBc budget.
+- Cause: 55 um at 1.5 mA needs Vsg of about 0.74 V at -40 C with the gate at VRT. The plan's gain of
+  0.885 left out the 1 kohm across the outputs: the real load is 240 || 500 ohm, so each device swings
+  about 35% of its current, and the curvature of Vsg gives about -48 dBc (a hand estimate agrees).
+- Fix: tails 2 x 1.25 mA with L = 0.5 um, pair 64 um (headroom met at every corner). HD3 is open: an
+  output-sink variant with common-mode feedback lost saturation at the hot corners (-45 dBc) and was
+  dropped.
+
+## Reference buffer: follower in triode, offsets, recovery
+- Symptom: VRT 42 mV low at ff_hot; then +7 mV on VRB; 2-3 mV left at the end of a precharge with 20 pF.
+- Cause: the follower's drain (the shunt's gate, about 0.37 V) sat too close to VOUT = 0.27 V; the level
+  shift's 20 uA came out of the follower's current and broke its equal density with the replica; the
+  follower's loop is weak above about 100 MHz.
+- Fix: a 0.22 V level shift between the follower's drain and the shunt's gate; one more current-source
+  unit for it; 60 pF of decap. Still open: offsets of up to 12.7 mV and 0.5-0.9 LSB left at the end of a
+  precharge at some corners (review R3).
+
+## xschem exited 10 on a good netlist
+- Symptom: the bias cell's netlist was written but xschem exited 10.
+- Cause: a pin's direction in the .sym (out) differed from the .sch (iopin).
+- Fix: made them equal.
+
+## Clock generator and stage buffers too large to simulate (second cut)
+- Symptom: the first cut met every timing budget but had 1,410 MOS (81% of the core); a whole-DAC run at
+  tt took 13 min for 36 periods, and the sfdr run (146 periods, with the deskew register's 940 MOS) 65 min.
+- Cause: per signal a buffer, a TG splitter, a cross-coupled pair and two drivers; a NOR only to equalise
+  SN's delay.
+- Fix: one fork per switch signal (input gate, TG standing in for the third inversion, two inverter
+  drivers), static parity latches, fewer H gates: 795 MOS, same budgets met at four corners, swing bench at
+  tt 6.3 min instead of 13.
+
+## Second cut: complements, edges, A/B skew, quarters
+- Complements 50 ps apart: two inversions against three left the complement late by a pre-driver's delay;
+  an always-on TG (PMOS 2.5 times its NMOS) before the true driver stands for the third inversion: 4-8 ps.
+- PH/PL edges 105-175 ps at ss_hot with NAND/NOR gates or bit-steered TGs driving the switch gates: one
+  fork per signal with a NAND(QP, bit) input gate and inverter drivers, 84-93 ps.
+- OUT A/B skew 21-40 ps (limit 10): the dynamic parity node was lifted by the Miller charge of the line
+  gates and moved under the phi1 edge; static parity latches, 0.3 um holding devices and a slow latch clock
+  chain (L = 0.8 um): 2-9 ps.
+- Gaps 76-109 ps at tt: stage 7's QP gates loaded Q0/Q2 only; its QL inverter now carries as much gate.
+- Quarter 1.73 ns at ss_cold: phi1 and phi2 differed by up to 96 ps with the CLK NMOS of phi2's NOR; set to
+  0.52 um (a calibration, not a structure: listed as a margin to watch).
+- Gap 79 ps at ff_hot: feedback rppd 12 to 23 um long (12 kohm).
+
+## Operating point at ss_cold
+- Symptom: gmin and source stepping failed at ss_cold with VDD at full value and CLK low; ngspice fell back
+  to a transient operating point, once it failed outright; small size changes flipped it.
+- Cause: many nodes carry femtoamperes at -40 C (dynamic latch nodes, stack nodes): the matrix is near
+  singular. Not the parity, which has one DC solution (a half keeper); a .nodeset on all parity nodes did
+  not help.
+- Fix: `.option rshunt=1e12` (0.3 pA at 0.3 V) in the timing bench and in benches/include/options.spice.
+
+## Settle bench: a scalar indexed
+- Symptom: the settle bench stopped at once ("indexing a scalar (tstop1)").
+- Cause: a `.csparam` is a scalar in ngspice's control language; `tstop1[0]` is refused.
+- Fix: `let tstop = tstop1`.
+
+## Power figure missing from the sfdr bench
+- Symptom: the first sfdr runs printed no power_mw ("RHS ... invalid").
+- Cause: the control block used v(vdd), which the save list left out.
+- Fix: the supply's value comes from `.csparam vsup = {vdd}`.
