@@ -59,6 +59,7 @@ signoff: netlist logic
 
 test: netlist logic pytest
 	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- time of each simulation (review R9) ----"; $(PYTHON) python/bench_times.py build/signoff/jujcap || true; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
 
 BLOCK_BENCHES ?=

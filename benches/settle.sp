@@ -1,4 +1,4 @@
-* Jujcap settle bench: the whole DAC (deskew register as RTL in d_cosim) runs one sequence of full-scale
+* Jujcap settle bench: the whole DAC (deskew register's gate netlist on transistors) runs one sequence of full-scale
 * and mid-scale steps twice, at {fclk} and at fclk/2. Runs of three words make the steps fall on path A
 * and on path B in turn: 0, 255, 0, 128, 127, 255 (x3 each), twice over. The array output v(AOUTP) -
 * v(AOUTN) is taken where each output switch opens (the end of stage 7's phase). The output recursion
@@ -13,13 +13,19 @@
 .csparam tstop1 = {tstop}
 .func sw(m) {255*u(m-0.5)*u(1.5-m) + 128*u(m-2.5)*u(3.5-m) + 127*u(m-3.5)*u(4.5-m) + 255*u(m-4.5)}
 .func word(n) {sw(floor(n/3) - 6*floor(n/18))}
-.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=1e-12
+* (Not the RTL in d_cosim: Icarus cannot be started again after the reset between the two runs, and the
+* second run then had a deskew register with no ports.)
 
-.include benches/include/dac_rtl.spice
+.include build/logic/deskew.spice
+.include spice/array.spice
+.include spice/timing.spice
+.include spice/analog.spice
+.include spice/core.spice
+.include spice/jujcap_dac.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/options.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
 .control
 save v(xdut.xcore.aoutp) v(xdut.xcore.aoutn) v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b)

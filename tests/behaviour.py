@@ -7,9 +7,10 @@ STEPS = 40                     # time points per period
 
 
 def run(codes, period=4e-9, latency=7, a=0.79, late_bit=None, skew=0.0, vdd=1.2, delay=0.2e-9,
-        gap=0.15e-9, lsb=0.0013):
+        gap=0.15e-9, lsb=0.0013, path_offset=0.0):
     """Waveforms (t, vout, en_a, en_b, pins) for the word codes[n] sampled at t0 + n period, t0 = 3 period.
-    late_bit: that bit reaches the array one word late. skew: path B's output switch closes this late."""
+    late_bit: that bit reaches the array one word late. skew: path B's output switch closes this late.
+    path_offset: path B's output level stands this many LSB above path A's."""
     codes = np.asarray(codes, dtype=int)
     t0 = 3 * period
     periods = len(codes)                       # the run ends at t0 + len(codes) periods, as the decks do
@@ -32,7 +33,7 @@ def run(codes, period=4e-9, latency=7, a=0.79, late_bit=None, skew=0.0, vdd=1.2,
         enable = en_b if p % 2 else en_a
         enable[(t > start) & (t < end)] = vdd
         enable[np.isclose(t, start, rtol=0, atol=1e-15) | np.isclose(t, end, rtol=0, atol=1e-15)] = vdd / 2
-        vout[t >= start - 1e-15] = (y - 127.5) * lsb
+        vout[t >= start - 1e-15] = (y - 127.5 + (path_offset if p % 2 else 0.0)) * lsb
     pins = []
     for k in range(8):
         pin = np.zeros_like(t)

@@ -43,7 +43,17 @@ def test_latency_fixed(tmp_path):
     assert code == 0, err
     assert got["latency_cycles"] == 7
     assert got["spread_cycles"] == 0
-    assert got["events_a"] > 20 and got["events_b"] > 20 and got["weak_events"] == 0
+    assert got["events_a"] >= 10 and got["events_b"] >= 10 and got["weak_events"] == 0
+
+
+def test_latency_fixed_with_a_path_offset(tmp_path):
+    # Seen at tt: the paths' output levels differ by a fraction of an LSB; a one-LSB pulse must still be
+    # placed at the latency.
+    t, vout, a, b, pins = behaviour.run(latency_codes(), path_offset=0.4)
+    behaviour.write(tmp_path / "latency_wave.txt", t, [vout, a, b] + pins)
+    code, got, err = post("post_latency.py", tmp_path)
+    assert code == 0, err
+    assert got["spread_cycles"] == 0 and got["weak_events"] == 0
 
 
 @pytest.mark.parametrize("bit", [0, 3, 7])

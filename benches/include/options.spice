@@ -8,7 +8,11 @@
 *   against 0.030 LSB. Gear with reltol 1e-3 was slower (443 s) and further off (0.030 LSB).
 * The decks' .tran use a 200 ps step (the ceiling), the static bench a 1 ns ceiling.
 .option method=trap reltol=1e-3
-* rshunt: 1e12 ohm from every node to ground (0.3 pA at 0.3 V). Without it the DC operating point of the
-* clock generator's and stage buffers' many femtoampere nodes failed at ss_cold, once silently falling
-* back to a transient operating point (the timing group's bench; a .nodeset did not help).
-.option rshunt=1e12
+* rshunt: 1e10 ohm from every node to ground. The DC operating point of the many femtoampere nodes at
+* -40 C failed at ss_cold: the timing group's bench needed 1e12; the whole DAC with the deskew register's
+* flip-flops on transistors (sfdr) still failed gmin, source stepping and the transient operating point
+* with 1e12 and 1e11, and converged with 1e10 (2026-12-21). What it costs: 27 pA from a unit's top at
+* 0.27 V, 0.2 uV on 296 fF in a 2 ns quarter; 1 uV on the 80 fF output node in a period (an LSB is 0.66
+* mV); about 0.1 V of droop in a quarter on a stage buffer's dynamic latch node at 1.2 V (the gate it
+* drives switches at about 0.6 V).
+.option rshunt=1e10

@@ -1,0 +1,30 @@
+"""Print how long each simulation of a signoff run took (review R9: CI's log shows each bench's time).
+
+Usage: python3 python/bench_times.py build/signoff/jujcap
+Each run folder holds run.log.cmd (written when the run starts) and run.log (last written when it ends);
+the time between them is the run's wall time. Prints one line per run and the total per bench.
+"""
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def main(out):
+    spec = Path(out) / "spec"
+    if not spec.is_dir():
+        sys.exit(f"bench_times: no {spec}")
+    totals = defaultdict(float)
+    for cmd in sorted(spec.glob("*/*/run.log.cmd")):
+        log = cmd.with_name("run.log")
+        if not log.exists():
+            print(f"{cmd.parent.parent.name:16s} {cmd.parent.name:40s}  no run.log")
+            continue
+        seconds = log.stat().st_mtime - cmd.stat().st_mtime
+        totals[cmd.parent.parent.name] += seconds
+        print(f"{cmd.parent.parent.name:16s} {cmd.parent.name:40s} {seconds / 60:7.1f} min")
+    for bench, seconds in sorted(totals.items(), key=lambda kv: -kv[1]):
+        print(f"total {bench:16s} {seconds / 60:8.1f} min of one core")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

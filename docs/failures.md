@@ -155,3 +155,10 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Symptom: the first sfdr runs printed no power_mw ("RHS ... invalid").
 - Cause: the control block used v(vdd), which the save list left out.
 - Fix: the supply's value comes from `.csparam vsup = {vdd}`.
+
+## Settle bench: no deskew register in its second run
+- Symptom: the settle bench's run at fclk/2 printed "mismatched XSPICE/co-simulator input counts: 9/0" and
+  signoff voided the run.
+- Cause: the bench runs twice in one ngspice process (alterparam, reset); Icarus inside d_cosim cannot be
+  started again, so after the reset the RTL deskew register had no ports.
+- Fix: the settle bench carries the deskew register's gate netlist on transistors, as sfdr does.
