@@ -17,7 +17,7 @@ LEAVES := tgate tgate_h unit unit_7 clkgen stagebuf stagebuf_m1 stagebuf_7 refbu
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist logic sim test pytest signoff blocks clean
+.PHONY: all netlist logic sim test pytest signoff blocks plots clean
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -51,7 +51,7 @@ pytest: logic
 
 # The whole DAC at typical (schematic netlists until the array is drawn).
 sim: netlist logic
-	signoff sim $(CONFIG) sfdr --corner tt
+	signoff sim $(CONFIG) sfdr --corner tt --at fclk=2.5e8
 	signoff sim $(CONFIG) swing --corner tt
 
 signoff: netlist logic
@@ -66,6 +66,14 @@ BLOCK_BENCHES ?=
 blocks: netlist logic
 	@for b in $(BLOCK_BENCHES); do for c in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim $(CONFIG) $$b --corner $$c; done; done
+
+# The datasheet's plots, drawn from the folders of a signoff run (default: the last `make test`).
+# Needs matplotlib (requirements-docs.txt); CI does not draw them.
+RUN ?= build/signoff/jujcap
+plots:
+	@mkdir -p docs/plots
+	$(PYTHON) python/plots.py spectrum $(RUN)/spec/sfdr/tt_fclk_250000000.0 docs/plots/sfdr_tt.png
+	$(PYTHON) python/plots.py static $(RUN)/spec/static/tt_fclk_250000000.0_sample_1 docs/plots/static_tt.png
 
 clean:
 	rm -rf build

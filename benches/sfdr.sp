@@ -9,6 +9,7 @@
 .param tck = {1/fclk}
 .param t0 = {3*tck}                     $ rising CLK edge 0 (50% at the pin)
 .param tsu = 0.6n th = 0.6n             $ setup and hold of D at the CLK pin (datasheet values)
+.param nslow = 0                        $ one clock rate (D pins: benches/include/dpins.spice)
 .param nwords = 146                     $ 10 warm-up words + 7 periods of latency + 128 + 1
 .param tstop = {t0 + nwords*tck}
 .csparam tck = {tck}
@@ -24,6 +25,7 @@
 .include benches/include/dpins.spice
 
 .include benches/include/pins.spice
+.include benches/include/clock.spice
 .include benches/include/options.spice
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 

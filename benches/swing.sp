@@ -7,6 +7,7 @@
 .param tck = {1/fclk}
 .param t0 = {3*tck}
 .param tsu = 0.6n th = 0.6n
+.param nslow = 0                        $ one clock rate (D pins: benches/include/dpins.spice)
 .csparam tck = {tck}
 .func word(n) {255 * u(n - 15.5)}
 .model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=1e-12
@@ -14,6 +15,7 @@
 .include benches/include/dac_rtl.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
+.include benches/include/clock.spice
 .include benches/include/options.spice
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
 

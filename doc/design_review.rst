@@ -3,7 +3,7 @@ Design review: cases of the second review
 
 The second review of the plan (issue 4) read the plan and the specification and named four cases; nothing
 had been simulated. Each case below held for the plan as written. What was done about it, and where the
-project keeps it, follows each one. The rest of the review table is in docs/review.md.
+project keeps it, follows each one. The whole review table is the project's Design review table.
 
 1. Averaging the two paths hides a non-monotonic DAC
 ----------------------------------------------------
@@ -19,7 +19,7 @@ tests in tests/test_measure.py and tests/test_posts.py. The project's own row ``
 2. Setup and hold at the CLK pin
 --------------------------------
 The flow times the deskew register against its own clock CKD, which the clock generator makes from CLK a
-little later (157 ps at ff_hot to 324 ps at ss_hot in the timing group's bench). Figures from the flow
+little later (97 ps at ff_hot to 193 ps at ss_hot in the timing group's bench). Figures from the flow
 alone would promise a hold time at the pin that is too short by that delay.
 
 Partly built: every whole-DAC bench drives each D pin with its bit only from 0.6 ns before to 0.6 ns after

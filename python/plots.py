@@ -3,7 +3,7 @@
     python3 python/plots.py spectrum RUN_FOLDER docs/plots/sfdr_tt.png   (sfdr_points.txt of an sfdr run)
     python3 python/plots.py static RUN_FOLDER docs/plots/static_tt.png   (levels.txt of a static run)
 
-Needs matplotlib (not in CI: plots are made by `make plots` for the docs). Each plot's title names the run
+Needs matplotlib (requirements-docs.txt; not in CI: `make plots` draws them for the docs). Each plot's title names the run
 folder it was drawn from.
 """
 import sys

@@ -5,13 +5,12 @@ Columns (wrdata): v(OUTP) - v(OUTN), stage 7's output-switch enables A and B, th
 - Output: one point per period p, the mean of the differential output over the period that starts where
   an output switch closes in period p.
 - Latency: the lag L maximising sum_n dc[n] dy[n + L] (dc, dy: first differences of codes and points).
-- Each event gets its own lag, the one of L-1, L, L+1 where sign(dc) dy is largest, after the offset
-  between the paths' output levels (the median of B minus A over periods of a held code) is taken out of
-  the points; its path is the path of the output period at that lag. An event is a word whose code differs from the one before while that one
-  did not differ from its own predecessor: the start of a single-bit pulse or of a run. The end of a
-  one-word pulse is left out: it follows its start by one word, and the start's own response, (1-a) of it
-  a period later, and the small offset between the paths' output levels land on the same periods, which
-  blurs a one-LSB pulse's end (seen at tt: 0.33 against 0.47 LSB at L and L+1).
+- Each event gets its own lag, the one of L-1, L, L+1 where sign(dc) (dy[i+c] - dy[i+c-2]) is largest:
+  the output step at that lag less the step two periods before it, which goes between the same two paths,
+  so that an offset between the paths' output levels drops out, even one that drifts along the run. Its
+  path is the path of the output period at that lag. An event is a word whose code differs from the one
+  before while that one did not differ from its own predecessor: the start of a single-bit pulse or of a
+  run. The end of a one-word pulse is left out: it follows its start by one word.
 Prints latency_cycles (L), spread_cycles, events, events_a, events_b and weak_events. spread_cycles is the
 largest minus the least event lag, plus one if any event is weak: its response at its lag is under half
 of a |dc| LSB (a and the LSB taken together from the full-scale steps), so the bit was not seen arriving
@@ -60,28 +59,23 @@ def main():
         prod = dc[n[ok]] * dy[n[ok] + lag]
         score.append(np.nansum(prod))
     latency = lags[int(np.argmax(score))]
+    # An event is a word whose code differs from the one before while that one did not differ from its own
+    # predecessor: the start of a single-bit pulse or of a full-scale run.
     events = [i for i in range(10, len(dc))
               if dc[i] != 0 and dc[i - 1] == 0 and i + latency + 1 < len(dy)
-              and np.all(np.isfinite(dy[i + latency - 1:i + latency + 2]))]
-    if len(events) < 20:                               # 16 single-bit pulses and 4 full steps at least
+              and np.all(np.isfinite(dy[i + latency - 3:i + latency + 2]))]
+    if len(events) < 20:                               # 16 single-bit pulses and 8 full steps
         sys.exit(f"post_latency: only {len(events)} events within the run")
     full = [i for i in events if abs(dc[i]) >= 250]
     lsb = np.nanmedian([abs(dy[i + latency]) / abs(dc[i]) for i in full]) if full else np.nan
-    # The paths' output levels may differ by a fraction of an LSB, which a one-LSB pulse's step would
-    # meet in every other period: take that offset out first, as the median of B minus A over neighbour
-    # periods whose words and the two before them all hold one code.
-    is_b = np.array([path_of.get(p) == "B" for p in range(len(y))])
-    pairs = []
-    for p in range(latency + 3, len(y) - 1):
-        words = codes[p - latency - 3:p - latency + 2] if p - latency + 2 <= len(codes) else []
-        if len(words) == 5 and np.all(words == words[0]) and np.isfinite(y[p]) and np.isfinite(y[p + 1]):
-            pairs.append((y[p + 1] - y[p]) * (1 if is_b[p + 1] else -1))
-    offset = float(np.median(pairs)) if pairs else 0.0
-    dy = np.diff(np.where(is_b, y - offset, y))
+    # The response at lag c is the output step dy[i+c] less the step two periods before, dy[i+c-2], which
+    # goes between the same two paths: an offset between the paths' output levels, even one that drifts
+    # along the run (seen at ss_hot: about 0.3 LSB that a median over the run did not take out, which left
+    # the first one-LSB pulse short of half an LSB), drops out.
     lag_of, weak, on_path = [], 0, {"A": 0, "B": 0}
     for i in events:
         candidates = [latency - 1, latency, latency + 1]
-        response = [np.sign(dc[i]) * dy[i + c] for c in candidates]
+        response = [np.sign(dc[i]) * (dy[i + c] - dy[i + c - 2]) for c in candidates]
         best = candidates[int(np.nanargmax(response))]
         lag_of.append(best)
         if not np.isfinite(lsb) or max(response) < 0.5 * lsb * abs(dc[i]):
@@ -94,8 +88,6 @@ def main():
     print(f"events_a = {on_path.get('A', 0)}")
     print(f"events_b = {on_path.get('B', 0)}")
     print(f"weak_events = {weak}")
-    if np.isfinite(lsb):
-        print(f"path_offset_lsb = {offset / lsb:.3g}")
 
 
 if __name__ == "__main__":

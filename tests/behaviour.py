@@ -10,7 +10,7 @@ def run(codes, period=4e-9, latency=7, a=0.79, late_bit=None, skew=0.0, vdd=1.2,
         gap=0.15e-9, lsb=0.0013, path_offset=0.0):
     """Waveforms (t, vout, en_a, en_b, pins) for the word codes[n] sampled at t0 + n period, t0 = 3 period.
     late_bit: that bit reaches the array one word late. skew: path B's output switch closes this late.
-    path_offset: path B's output level stands this many LSB above path A's."""
+    path_offset: path B's output level stands this many LSB above path A's (a number, or one a period)."""
     codes = np.asarray(codes, dtype=int)
     t0 = 3 * period
     periods = len(codes)                       # the run ends at t0 + len(codes) periods, as the decks do
@@ -25,6 +25,7 @@ def run(codes, period=4e-9, latency=7, a=0.79, late_bit=None, skew=0.0, vdd=1.2,
     en_a = np.zeros_like(t)
     en_b = np.zeros_like(t)
     y = x[0]
+    offsets = np.broadcast_to(np.asarray(path_offset, dtype=float), (periods,))
     for p in range(periods):
         n = p - latency
         y = a * x[max(n, 0)] + (1 - a) * y
@@ -33,7 +34,7 @@ def run(codes, period=4e-9, latency=7, a=0.79, late_bit=None, skew=0.0, vdd=1.2,
         enable = en_b if p % 2 else en_a
         enable[(t > start) & (t < end)] = vdd
         enable[np.isclose(t, start, rtol=0, atol=1e-15) | np.isclose(t, end, rtol=0, atol=1e-15)] = vdd / 2
-        vout[t >= start - 1e-15] = (y - 127.5 + (path_offset if p % 2 else 0.0)) * lsb
+        vout[t >= start - 1e-15] = (y - 127.5 + (offsets[p] if p % 2 else 0.0)) * lsb
     pins = []
     for k in range(8):
         pin = np.zeros_like(t)

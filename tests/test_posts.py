@@ -28,12 +28,12 @@ def post(script, folder, fclk=2.5e8, vdd=1.2):
 def latency_codes():
     """The latency bench's word sequence (benches/latency.sp, lwd): single-bit pulses on both paths, then
     full-scale steps both ways on both paths."""
-    words = [0] * 12
+    words = [0] * 24
     for m in range(48):
         words.append((1 << (m // 6)) if m % 3 == 0 else 0)
-    for m in range(48, 88):
-        words.append(255 * (1 - ((m - 48) // 3) % 2))
-    return words
+    for k in range(25):
+        words.append(255 if k in (0, 1, 2, 6, 7, 8, 13, 14, 15, 19, 20, 21) else 0)
+    return words + [0] * 7
 
 
 def test_latency_fixed(tmp_path):
@@ -50,6 +50,19 @@ def test_latency_fixed_with_a_path_offset(tmp_path):
     # Seen at tt: the paths' output levels differ by a fraction of an LSB; a one-LSB pulse must still be
     # placed at the latency.
     t, vout, a, b, pins = behaviour.run(latency_codes(), path_offset=0.4)
+    behaviour.write(tmp_path / "latency_wave.txt", t, [vout, a, b] + pins)
+    code, got, err = post("post_latency.py", tmp_path)
+    assert code == 0, err
+    assert got["spread_cycles"] == 0 and got["weak_events"] == 0
+
+
+def test_latency_fixed_with_a_drifting_path_offset(tmp_path):
+    # Seen at ss_hot: an offset between the paths that changes along the run (a median over the run left
+    # about 0.3 LSB on the first one-LSB pulse, which then counted as not seen). Here 0.6 LSB at the start,
+    # falling to 0 by the end.
+    n = len(latency_codes())
+    offset = 0.6 * (1 - np.arange(n) / n)
+    t, vout, a, b, pins = behaviour.run(latency_codes(), path_offset=offset)
     behaviour.write(tmp_path / "latency_wave.txt", t, [vout, a, b] + pins)
     code, got, err = post("post_latency.py", tmp_path)
     assert code == 0, err
@@ -122,4 +135,49 @@ def test_static_refuses_an_unreadable_line(tmp_path):
     lines[100] = "100 nan? 0.1"
     (tmp_path / "levels.txt").write_text("\n".join(lines))
     code, _, _ = post("post_static.py", tmp_path)
+    assert code != 0
+
+
+def settle_codes():
+    """One half of the settle bench's sequence (benches/settle.sp, sq): 12 words of 0, runs of three words
+    0, 255, 0, 128, 127, 255, then 8 words of 0."""
+    runs = [0, 255, 0, 128, 127, 255]
+    return [0] * 12 + [c for c in runs for _ in range(3)] + [0] * 8
+
+
+def settle_wave(path, a_fast=0.79, period=4e-9):
+    """The settle bench's two-rate waveform from two behavioural runs: the sequence at 2 T from t0 = 3 T,
+    then again at T from t1 = t0 + 2 * 38 T, joined at t1 + T/2. a_fast below a stands for a last stage
+    that has not settled at the fast rate."""
+    codes = settle_codes()
+    t1 = 3 * period + 2 * len(codes) * period
+    ts, vs, as_, bs, _ = behaviour.run(codes + [0], period=2 * period)
+    ts = ts - 3 * period                               # edge 0 at 3 T, as in the deck
+    tf, vf, af, bf, _ = behaviour.run(codes + [0] * 8, period=period, a=a_fast)
+    tf = tf + t1 - 3 * period                          # edge 0 of the fast half at t1
+    cut = t1 + period / 2
+    keep_s, keep_f = ts < cut, tf >= cut
+    t = np.concatenate([ts[keep_s], tf[keep_f]])
+    vectors = [np.concatenate([x[keep_s], y[keep_f]]) for x, y in ((vs, vf), (as_, af), (bs, bf))]
+    behaviour.write(path, t, vectors)
+
+
+def test_settle_same_recursion_at_both_rates(tmp_path):
+    settle_wave(tmp_path / "settle_wave.txt")
+    code, got, err = post("post_settle.py", tmp_path)
+    assert code == 0, err
+    assert got["words"] >= 25
+    assert got["error_lsb"] < 0.02
+
+
+def test_settle_unsettled_fast_half_is_seen(tmp_path):
+    # A last stage that reaches only 99% of its step at fclk: its full-scale words differ by about 1.6 LSB.
+    settle_wave(tmp_path / "settle_wave.txt", a_fast=0.79 * 0.99)
+    code, got, err = post("post_settle.py", tmp_path)
+    assert code == 0, err
+    assert got["error_lsb"] > 0.5
+
+
+def test_settle_missing_file_fails(tmp_path):
+    code, _, _ = post("post_settle.py", tmp_path)
     assert code != 0

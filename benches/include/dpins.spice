@@ -4,13 +4,18 @@
 *   .param t0 = ...         time of rising CLK edge 0 (50% crossing at the CLK pin)
 *   .param tsu = ... th = ...   the datasheet's setup and hold of D at the CLK pin
 *   .func word(n) {...}     the word sampled at rising edge n (n >= 0; words before edge 0 are word(0))
+*   .param nslow = ...      0 for one rate; the settle bench's two-rate run sets N: edges 0..N-1 are 2 tck
+*                           apart, the rest tck apart from edge N at t1 = t0 + 2 N tck (benches/include/
+*                           clock.spice makes the same clock)
 * Each D pin carries its bit of word(n) from tsu before edge n to th after it, and the complement of that
 * bit outside this window (a D-pin that is only valid inside the promised window; design review case of
 * issue 4, item 2). Edges are 50 ps (XSPICE bridges, 1 ps delay), levels 0 and vdd.
 * (ngspice's .func takes no ternary or logic operators here: u() is the unit step, 1 when its argument > 0.)
 * (Names are case-blind: a function argument must not share a parameter's name, so x is time here.)
-.func dpedge(x) {max(0, floor((x - t0) / tck + 0.5))}
-.func dpphase(x) {x - t0 - dpedge(x) * tck}
+* dpedge: the edge nearest time x; dptime: the time of edge n.
+.func dpedge(x) {max(0, u(t0 + (2*nslow-1)*tck - x) * floor((x-t0)/(2*tck) + 0.5) + u(x - t0 - (2*nslow-1)*tck) * (nslow + floor((x-t0-2*nslow*tck)/tck + 0.5)))}
+.func dptime(n) {t0 + 2*tck*n*u(nslow - 0.5 - n) + (2*tck*nslow + tck*(n - nslow))*u(n - nslow + 0.5)}
+.func dpphase(x) {x - dptime(dpedge(x))}
 .func dpvalid(x) {u(dpphase(x) + tsu) * u(th - dpphase(x))}
 .func dpbit(c, k) {floor(c / pow(2, k) + 1e-6) - 2 * floor(c / pow(2, k + 1) + 1e-6)}
 .func dplevel(x, k) {dpvalid(x) * dpbit(word(dpedge(x)), k) + (1 - dpvalid(x)) * (1 - dpbit(word(dpedge(x)), k))}

@@ -1,10 +1,7 @@
-* Supplies, clock, references, bias and load of the whole-DAC benches. The deck defines tck (clock period)
-* and t0 (the rising 50% crossing of CLK edge 0 at the pin) and instantiates the DAC on these nets:
+* Supplies, references, bias and load of the whole-DAC benches (the clock is in clock.spice or, for the
+* settle bench's two rates, clock2.spice). The deck instantiates the DAC on these nets:
 *   CLK D0..D7 VREFT VREFB IBIAS OUTP OUTN VDD, ground 0.
 Vdd VDD 0 {vdd}
-* CLK from a 50 ohm source, 50 ps edges, 50% duty.
-Vclk clks 0 pulse(0 {vdd} {t0 - tck - 25p} 50p 50p {tck/2 - 50p} {tck})
-Rclk clks CLK 50
 * The array levels (architecture, Pins) and the bias current into the pin.
 Vreft VREFT 0 0.27
 Vrefb VREFB 0 0.10

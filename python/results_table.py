@@ -1,0 +1,96 @@
+"""Write the results table of README.md and docs/datasheet.md from a signoff run's values.csv.
+
+    python3 python/results_table.py VALUES_CSV "RUN LABEL" FILE...
+
+For every row of the locked limits (and the project's own rows on whole-DAC benches) it prints the limit,
+the figure at tt, the worst figure over the corners and samples with where it was found, and met or
+missed; a row with no figure is "not built". The table replaces the text between the markers
+<!-- results-table --> and <!-- /results-table --> in each FILE (generated text: edit this script).
+"""
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+LIMITS = "signoff/jujcap.limits.toml"
+CONFIG = "signoff/jujcap.toml"
+OWN = ("static_monotonic", "latency_events_seen")
+
+
+def rows():
+    spec = tomllib.loads(Path(LIMITS).read_text())["spec"]
+    own = [r for r in tomllib.loads(Path(CONFIG).read_text()).get("spec", []) if r["name"] in OWN]
+    return spec + own
+
+
+def margin(row, value):
+    out = []
+    if "min" in row:
+        out.append(value - row["min"])
+    if "max" in row:
+        out.append(row["max"] - value)
+    return min(out)
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}"
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}"
+    return f"at most {row['max']:g} {unit}"
+
+
+def where(text):
+    return text.replace("fclk=250000000.0", "250 MS/s").replace("fclk=400000000.0", "400 MS/s")
+
+
+def fmt(value):
+    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def table(values_csv, label):
+    got = defaultdict(list)
+    with open(values_csv) as f:
+        for rec in csv.DictReader(f):
+            got[rec["row"]].append((rec["where"], float(rec["value"]), rec["netlist"]))
+    lines = [f"From {label} (build/signoff/jujcap/spec/values.csv of that run). Netlist: what the run",
+             "simulated; no layout is drawn yet, so every transistor figure is on the schematic.", "",
+             "| Row | What | Limit | tt | Worst (where) | Netlist | Status |", "|---|---|---|---|---|---|---|"]
+    for row in rows():
+        name = row["name"]
+        row = dict(row, about=row["about"].replace("|", "\\|"))
+        if name not in got:
+            lines.append(f"| {name} | {row['about']} | {limit_text(row)} | - | - | - | not built (pending) |")
+            continue
+        recs = got[name]
+        worst = min(recs, key=lambda r: margin(row, r[1]))
+        tts = [r[1] for r in recs if r[0].split()[0] == "tt"]
+        tt = "-" if not tts else fmt(min(tts, key=lambda v: margin(row, v)))
+        ok = all(margin(row, r[1]) >= 0 for r in recs)
+        status = "met" if ok else "missed (pending)"
+        if row.get("stretch"):
+            status = ("met" if ok else "missed") + " (stretch)"
+        nets = ", ".join(sorted({r[2] for r in recs}))
+        lines.append(f"| {name} | {row['about']} | {limit_text(row)} | {tt} | {fmt(worst[1])} ({where(worst[0])}) "
+                     f"| {nets} | {status} |")
+    return "\n".join(lines)
+
+
+def main():
+    values_csv, label, files = sys.argv[1], sys.argv[2], sys.argv[3:]
+    text = table(values_csv, label)
+    for name in files:
+        path = Path(name)
+        s = path.read_text()
+        a, b = "<!-- results-table -->", "<!-- /results-table -->"
+        if a not in s or b not in s:
+            sys.exit(f"results_table: no markers in {name}")
+        head, rest = s.split(a, 1)
+        _, tail = rest.split(b, 1)
+        path.write_text(f"{head}{a}\n{text}\n{b}{tail}")
+
+
+if __name__ == "__main__":
+    main()

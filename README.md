@@ -28,7 +28,14 @@ every clock period and the last stage holds `VRB + (VRT - VRB) code / 256`.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results-table -->
+<!-- /results-table -->
+
+The [Jujcap datasheet](docs/datasheet.md) has the pins, timing and plots; the [Design review
+table](docs/review.md) has each finding's bench and figure; [Design failures](docs/failures.md) keeps each
+design failure met.
+
+![Output spectrum at tt, 250 MS/s (schematic; run named in the plot)](docs/plots/sfdr_tt.png)
 
 ## Use
 

@@ -22,17 +22,38 @@ rows are not signed off until the array is drawn (signoff/pending).
 ## Transfer function
 
 Code n (offset binary) gives v(OUTP) - v(OUTN) = G dV (2n - 255) / 256 with dV = VREFT - VREFB and driver
-gain G (about 0.88), after a latency of LATENCY periods from the sampling edge. The output node of the array
+gain G (about 0.88), after a latency of 6 periods from the sampling edge. The output node of the array
 keeps the previous word: each output word is y[n] = a x[n] + (1 - a) y[n-1] with a = Cu / (Cu + Cout) of
 about 0.79 (linear, unity at DC; it lowers a tone at bin 31 of 128 by about 2.2 dB).
 
 ## Timing
 
-RESULTS_TIMING
+Latency: a word sampled at rising CLK edge n is on OUTP-OUTN for the period whose output switch closes
+6 periods after that edge (the latency bench's cross-correlation; latency_cycles in the results' run). D must be valid from 0.6 ns before to 0.6 ns after each rising CLK edge
+at the pin: every whole-DAC bench drives D only in that window (the complement outside it). The deskew
+register's own setup and hold (at its clock CKD) come from its flow, which is not built yet; the window
+published at the pin will then be the flow's figures with the CLK-to-CKD delay below added (second
+review, case 2).
+
+Clock generator and stage buffers alone (benches/blocks/timing_phases.sp, `signoff sim ... timing_phases`
+at each corner, schematic, runs of 2026-12-22 00:10-00:20 UTC):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Budget |
+|---|---|---|---|---|---|
+| CLK to CKD (ps) | 125 | 186 | 193 | 97 | - |
+| Gap between quarters, least (ps) | 141 | 205 | 168 | 103 | at least 80 |
+| Gap between quarters, most (ps) | 152 | 218 | 200 | 113 | at most 250 |
+| Shortest quarter (ns) | 1.845 | 1.781 | 1.801 | 1.888 | at least 1.75 |
+| Non-overlap, least (ps) | 118 | 167 | 131 | 89 | at least 80 |
+| Slowest edge (ps) | 61 | 80 | 93 | 54 | at most 100 |
+| Complement skew (ps) | 4.0 | 7.9 | 6.1 | 4.5 | at most 20 |
+| Output-switch A/B skew (ps) | 2.9 | 7.8 | 9.0 | 1.8 | at most 10 |
+| Power (mW) | 1.28 | 1.01 | 1.02 | 1.73 | at most 2 (tt) |
 
 ## Performance
 
-RESULTS_TABLE
+<!-- results-table -->
+<!-- /results-table -->
 
 ## Blocks
 
@@ -48,4 +69,9 @@ RESULTS_TABLE
 
 ## Plots
 
-PLOTS
+Drawn by `make plots` (python/plots.py) from the run folders of the `signoff run` named in the results
+table; schematic netlists.
+
+![Output spectrum at tt, 250 MS/s, tone at bin 31 of 128](plots/sfdr_tt.png)
+
+![DNL in the four pairings of paths A and B, and INL of each path, tt, mismatch sample 1](plots/static_tt.png)

@@ -161,4 +161,18 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   signoff voided the run.
 - Cause: the bench runs twice in one ngspice process (alterparam, reset); Icarus inside d_cosim cannot be
   started again, so after the reset the RTL deskew register had no ports.
-- Fix: the settle bench carries the deskew register's gate netlist on transistors, as sfdr does.
+- Fix: first, the settle bench carried the deskew register's gate netlist on transistors, as sfdr does
+  (27 minutes a corner); then both rates went into one transient (the first 38 clock edges 2 T apart, the
+  same 38 words again T apart; benches/include/clock2.spice), with the register back in d_cosim.
+
+## Latency bench: a one-LSB pulse counted as not seen at ss_hot
+- Symptom: latency at ss_hot gave spread_cycles 1 with weak_events 1 (tt and ss_cold: 0); the first bit-0
+  pulse moved its output by 0.48 LSB at the latency against the half-LSB threshold, the same pulse on the
+  other path by 1.1 LSB.
+- Cause: the level of code 0 still moved by 0.2-0.3 LSB a period 60 ns after the start (the reference
+  buffers settling to the switching load), and the offset between the paths' output levels, taken out as
+  one median over the run, was not the one near the first pulses.
+- Fix: 24 words of lead-in (was 12); each event's response is its output step less the step two periods
+  before it, which goes between the same two paths, so a path offset drops out even where it drifts; the
+  full-scale steps fall both ways on both paths (a run of four words moves them). tests/test_posts.py
+  plants a path offset that drifts from 0.6 LSB to 0 along the run.

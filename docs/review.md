@@ -18,6 +18,6 @@ row names another run; "CI" means the `signoff run` of the commit that carries t
 | R8 | Latency by threshold crossing is ambiguous | benches/latency.sp: lag of the peak of the code/output-step cross-correlation, then each event's own lag | CI: latency.spread_cycles at four corners; tests/test_posts.py: a fixed-latency behavioural DAC gives 0, one bit a word late gives 1 or more | see CI |
 | R9 | CI time was not budgeted | CI's log: the time of each bench and of the whole run | static at tt 10 min with gear/1e-4, 6.4 min with trap/1e-3 (benches/include/options.spice); whole DAC at tt 2.7 s/ns (24 ns run) with trap/1e-3; see CI for the whole run | see CI |
 | I4.1 | The static bench averaged paths A and B | python/measure.py linearity(): A and B kept apart, DNL in the pairings A-A, B-B, A-B, B-A, INL of both paths against one endpoint line; tests/test_measure.py and tests/test_posts.py plant +-0.7 LSB path offsets (mean would be perfect) and a -0.9 LSB step on one path | planted offsets give DNL 1.4 LSB and a negative least step; the step shows in full | fixed |
-| I4.2 | Setup and hold of D are promised against CLK but the flow knows only CKD | benches/include/dpins.spice drives every D pin valid only from tsu before to th after each rising CLK edge at the pin (complement outside), tsu = th = 0.6 ns, in every whole-DAC bench; CLK to CKD measured 157 ps (ff_hot) to 324 ps (ss_hot) by timing_phases | the flow (and its setup and hold at CKD) is not built yet; the pin-level figures will be the flow's plus these delays | partly built: the benches drive D at the pin window; the flow's figures are pending |
+| I4.2 | Setup and hold of D are promised against CLK but the flow knows only CKD | benches/include/dpins.spice drives every D pin valid only from tsu before to th after each rising CLK edge at the pin (complement outside), tsu = th = 0.6 ns, in every whole-DAC bench; CLK to CKD measured 97 ps (ff_hot) to 193 ps (ss_hot) by timing_phases (runs of 2026-12-22) | the flow (and its setup and hold at CKD) is not built yet; the pin-level figures will be the flow's plus these delays | partly built: the benches drive D at the pin window; the flow's figures are pending |
 | I4.3 | The sfdr bench was not told to use the extracted array | benches/sfdr.sp instantiates the top with the array listed as cells of signoff/jujcap.toml; once the array's layout key is given, signoff simulates its extracted netlist in every bench | the array is not drawn yet: every figure is on the schematic (pending: drawn array) | not built yet (listed) |
 | I4.4 | A bit that arrives one word late passes the latency row | benches/latency.sp pulses every bit alone for one word on each path, up on a base of 0 and down on a base of 255, and the post-script takes each event's own lag; tests/test_posts.py plants bit 0, 3 and 7 one word late | planted late bits give spread_cycles 1 or more; see CI for the transistor figure | fixed |
