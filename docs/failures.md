@@ -176,3 +176,11 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   before it, which goes between the same two paths, so a path offset drops out even where it drifts; the
   full-scale steps fall both ways on both paths (a run of four words moves them). tests/test_posts.py
   plants a path offset that drifts from 0.6 LSB to 0 along the run.
+
+## Settle error from the reference buffers
+- Symptom: settle.error_lsb 0.95 LSB at tt and 1.32 LSB at ss_cold (register on transistors, two runs),
+  1.06 and 1.20 LSB with both rates in one transient; the fast half's full-scale words were 0.7-1.2 LSB
+  short, and code-0 words already 0.2-0.8 LSB off in the periods before a full-scale step.
+- Cause: the reference buffers' recovery (their block bench: 0.5-0.9 LSB left at the end of a precharge).
+  A copy of the project with VRT and VRB from ideal sources gave 0.13 LSB at tt (2026-12-22).
+- Fix: none yet; the row stays pending with the reference buffer's rows.
