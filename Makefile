@@ -70,10 +70,11 @@ blocks: netlist logic
 # The datasheet's plots, drawn from the folders of a signoff run (default: the last `make test`).
 # Needs matplotlib (requirements-docs.txt); CI does not draw them.
 RUN ?= build/signoff/jujcap
+LABEL ?= $(RUN)
 plots:
 	@mkdir -p docs/plots
-	$(PYTHON) python/plots.py spectrum $(RUN)/spec/sfdr/tt_fclk_250000000.0 docs/plots/sfdr_tt.png
-	$(PYTHON) python/plots.py static $(RUN)/spec/static/tt_fclk_250000000.0_sample_1 docs/plots/static_tt.png
+	$(PYTHON) python/plots.py spectrum $(RUN)/spec/sfdr/tt_fclk_250000000.0 docs/plots/sfdr_tt.png "$(LABEL), tt, 250 MS/s"
+	$(PYTHON) python/plots.py static $(RUN)/spec/static/tt_fclk_250000000.0_sample_1 docs/plots/static_tt.png "$(LABEL), tt, sample 1"
 
 clean:
 	rm -rf build

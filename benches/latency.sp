@@ -10,7 +10,7 @@
 * point per period (the mean of v(OUTP) - v(OUTN) from an output switch's closing), finds the overall
 * latency as the lag of the peak of the cross-correlation of code steps with output steps (review R8),
 * then each event's own lag (within one period of it), and prints latency_cycles and spread_cycles,
-* the spread over all steps and single-bit pulses on both paths (issue 4, item 4).
+* the spread over all steps and single-bit pulses on both paths (second review of the plan, case 4).
 
 .param tck = {1/fclk}
 .param t0 = {3*tck}

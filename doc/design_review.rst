@@ -1,7 +1,7 @@
 Design review: cases of the second review
 =========================================
 
-The second review of the plan (issue 4) read the plan and the specification and named four cases; nothing
+The second review of the plan read the plan and the specification and named four cases; nothing
 had been simulated. Each case below held for the plan as written. What was done about it, and where the
 project keeps it, follows each one. The whole review table is the project's Design review table.
 
@@ -43,8 +43,8 @@ A stage buffer that latched bit 0 in the wrong quarter would give each word its 
 cross-correlation peak is set by the high bits, static and swing hold their codes, settle compares two runs
 with the same error, and the spur is near -50 dBc.
 
-Fixed in the latency bench: it pulses every bit alone for one word on each path (up on a base of 0, down on
-a base of 255) and takes each event's own lag; spread_cycles covers all of them, and an event seen at no lag
+Fixed in the latency bench: it pulses every bit alone for one word on a base of 0, once on each path, steps
+full scale both ways on both paths, and takes each event's own lag; spread_cycles covers all of them, and an event seen at no lag
 counts as a spread of one. tests/test_posts.py plants bits 0, 3 and 7 one word late in behavioural
 waveforms and sees the spread rise. The project's own row ``latency_events_seen`` (latency.weak_events at
 most 0) keeps it in the sign-off.

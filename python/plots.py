@@ -1,10 +1,10 @@
 """Datasheet plots from a run's files (generated PNGs: docs/plots/*.png are written by this script).
 
-    python3 python/plots.py spectrum RUN_FOLDER docs/plots/sfdr_tt.png   (sfdr_points.txt of an sfdr run)
-    python3 python/plots.py static RUN_FOLDER docs/plots/static_tt.png   (levels.txt of a static run)
+    python3 python/plots.py spectrum RUN_FOLDER docs/plots/sfdr_tt.png [LABEL]  (sfdr_points.txt of an sfdr run)
+    python3 python/plots.py static RUN_FOLDER docs/plots/static_tt.png [LABEL]  (levels.txt of a static run)
 
 Needs matplotlib (requirements-docs.txt; not in CI: `make plots` draws them for the docs). Each plot's title names the run
-folder it was drawn from.
+folder it was drawn from, or LABEL (which run made it).
 """
 import sys
 from pathlib import Path
@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 
-def spectrum(folder, out):
+def spectrum(folder, out, label=None):
     points = np.loadtxt(Path(folder) / "sfdr_points.txt")
     got = measure.spectrum(points, 31)
     power = np.abs(np.fft.rfft(points - points.mean())) ** 2
@@ -29,13 +29,13 @@ def spectrum(folder, out):
     ax.set_ylim(-90, 5)
     ax.set_xlabel("bin (128 points, tone at bin 31)")
     ax.set_ylabel("dBc")
-    ax.set_title(f"SFDR {got['sfdr_dbc']:.1f} dBc, SNDR {got['sndr_db']:.1f} dB\n{folder}", fontsize=8)
+    ax.set_title(f"SFDR {got['sfdr_dbc']:.1f} dBc, SNDR {got['sndr_db']:.1f} dB\n{label or folder}", fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
 
 
-def static(folder, out):
+def static(folder, out, label=None):
     levels = np.loadtxt(Path(folder) / "levels.txt")
     got = measure.linearity(levels[:, 1], levels[:, 2])
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True)
@@ -48,7 +48,7 @@ def static(folder, out):
     b.set_xlabel("code")
     a.legend(fontsize=7, ncol=4)
     b.legend(fontsize=7)
-    a.set_title(f"DNL {got['dnl_lsb']:.3f} LSB, INL {got['inl_lsb']:.3f} LSB\n{folder}", fontsize=8)
+    a.set_title(f"DNL {got['dnl_lsb']:.3f} LSB, INL {got['inl_lsb']:.3f} LSB\n{label or folder}", fontsize=8)
     for ax in (a, b):
         ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -56,4 +56,4 @@ def static(folder, out):
 
 
 if __name__ == "__main__":
-    {"spectrum": spectrum, "static": static}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    {"spectrum": spectrum, "static": static}[sys.argv[1]](*sys.argv[2:5])

@@ -24,6 +24,10 @@ def rows():
     return spec + own
 
 
+def benches():
+    return {b["name"] for b in tomllib.loads(Path(CONFIG).read_text()).get("bench", [])}
+
+
 def margin(row, value):
     out = []
     if "min" in row:
@@ -55,14 +59,20 @@ def table(values_csv, label):
     with open(values_csv) as f:
         for rec in csv.DictReader(f):
             got[rec["row"]].append((rec["where"], float(rec["value"]), rec["netlist"]))
-    lines = [f"From {label} (build/signoff/jujcap/spec/values.csv of that run). Netlist: what the run",
-             "simulated; no layout is drawn yet, so every transistor figure is on the schematic.", "",
+    lines = [f"From {label}: build/signoff/jujcap/spec/values.csv of that run, generated into this table by",
+             "python/results_table.py. Netlist: what the run simulated; no layout is drawn yet, so every",
+             "transistor figure is on the schematic.", "",
              "| Row | What | Limit | tt | Worst (where) | Netlist | Status |", "|---|---|---|---|---|---|---|"]
+    built = benches()
     for row in rows():
         name = row["name"]
         row = dict(row, about=row["about"].replace("|", "\\|"))
         if name not in got:
-            lines.append(f"| {name} | {row['about']} | {limit_text(row)} | - | - | - | not built (pending) |")
+            if row["figure"].split(".")[0] not in built:
+                status = "not built" + (" (stretch)" if row.get("stretch") else " (pending)")
+            else:
+                status = "no value in this run" + (" (stretch: a run gave none; see below)" if row.get("stretch") else "")
+            lines.append(f"| {name} | {row['about']} | {limit_text(row)} | - | - | - | {status} |")
             continue
         recs = got[name]
         worst = min(recs, key=lambda r: margin(row, r[1]))

@@ -71,7 +71,7 @@ def test_latency_fixed_with_a_drifting_path_offset(tmp_path):
 
 @pytest.mark.parametrize("bit", [0, 3, 7])
 def test_latency_late_bit_is_caught(tmp_path, bit):
-    # Design review case (issue 4, item 4): one bit one word late must not pass.
+    # Second review of the plan, case 4: one bit one word late must not pass.
     t, vout, a, b, pins = behaviour.run(latency_codes(), late_bit=bit)
     behaviour.write(tmp_path / "latency_wave.txt", t, [vout, a, b] + pins)
     code, got, err = post("post_latency.py", tmp_path)
@@ -112,7 +112,7 @@ def test_sfdr_sees_path_skew(tmp_path):
 
 
 def test_static_paths_kept_apart(tmp_path):
-    # Design review case (issue 4, item 1): A 0.7 LSB high, B 0.7 LSB low; the mean would be perfect.
+    # Second review of the plan, case 1: A 0.7 LSB high, B 0.7 LSB low; the mean would be perfect.
     c = np.arange(256)
     lsb = 0.00133
     np.savetxt(tmp_path / "levels.txt", np.c_[c, -0.17 + lsb * (c + 0.7), -0.17 + lsb * (c - 0.7)], fmt="%d %.9g %.9g")

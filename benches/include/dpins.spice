@@ -8,8 +8,8 @@
 *                           apart, the rest tck apart from edge N at t1 = t0 + 2 N tck (benches/include/
 *                           clock.spice makes the same clock)
 * Each D pin carries its bit of word(n) from tsu before edge n to th after it, and the complement of that
-* bit outside this window (a D-pin that is only valid inside the promised window; design review case of
-* issue 4, item 2). Edges are 50 ps (XSPICE bridges, 1 ps delay), levels 0 and vdd.
+* bit outside this window (a D-pin that is only valid inside the promised window;
+* second review of the plan, case 2). Edges are 50 ps (XSPICE bridges, 1 ps delay), levels 0 and vdd.
 * (ngspice's .func takes no ternary or logic operators here: u() is the unit step, 1 when its argument > 0.)
 * (Names are case-blind: a function argument must not share a parameter's name, so x is time here.)
 * dpedge: the edge nearest time x; dptime: the time of edge n.

@@ -29,7 +29,36 @@ every clock period and the last stage holds `VRB + (VRT - VRB) code / 256`.
 ## Results
 
 <!-- results-table -->
+From the CI run, `make test` on a clean clone of commit 49d0653 (2026-12-22, 74 minutes on 8 cores): build/signoff/jujcap/spec/values.csv of that run, generated into this table by
+python/results_table.py. Netlist: what the run simulated; no layout is drawn yet, so every
+transistor figure is on the schematic.
+
+| Row | What | Limit | tt | Worst (where) | Netlist | Status |
+|---|---|---|---|---|---|---|
+| dnl | DNL, largest \|DNL\| of the static ramp, array alone, untrimmed | at most 0.5 LSB | 0.243 | 0.402 (ff_hot 250 MS/s sample 1) | schematic | met |
+| inl | INL, largest \|INL\| of the static ramp, array alone, untrimmed | at most 1 LSB | 0.149 | 0.268 (ff_hot 250 MS/s sample 1) | schematic | met |
+| sfdr | SFDR, whole DAC, 128-point coherent tone at bin 31, 250 MS/s | at least 42 dBc | 58.8 | 51.9 (ss_hot 250 MS/s) | schematic | met |
+| settle | Last stage settling error at the end of its phase, 250 MS/s | at most 0.5 LSB | 1.06 | 1.37 (ss_hot 250 MS/s) | schematic | missed (pending) |
+| swing | Full-scale differential swing against 300 mVpp, untrimmed | -1.5 to 1.5 dB | -0.746 | -1.67 (ff_hot 250 MS/s) | schematic | missed (pending) |
+| latency | Latency spread over words and ping-pong paths (fixed latency) | at most 0 cycles | 0 | 1 (ss_hot 250 MS/s) | schematic | missed (pending) |
+| power | Total power while converting the SFDR tone, 250 MS/s | at most 10 mW | 6.12 | 6.12 (tt 250 MS/s) | schematic | met |
+| model_sfdr | \|model SFDR - transistor SFDR\| at the same tone | at most 3 dB | - | - | - | not built (pending) |
+| rtl | Deskew register bench failures | at most 0 failures | 0 | 0 (tt) | configured | met |
+| flow_period | Clock period that the flow constrains the deskew register to | at most 4 ns | - | - | - | not built (pending) |
+| flow_setup | Deskew register setup slack after routing, slow corner | at least 0 ns | - | - | - | not built (pending) |
+| flow_hold | Deskew register hold slack after routing, fast corner | at least 0 ns | - | - | - | not built (pending) |
+| flow_violations | Deskew register DRC, antenna and routing violations | at most 0 violations | - | - | - | not built (pending) |
+| sndr_model | SNDR across the Nyquist band on the model with kT/C noise and capacitor mismatch | at least 46 dB | - | - | - | not built (stretch) |
+| sfdr_400 | SFDR, whole DAC on transistors, 400 MS/s | at least 40 dBc | - | - | - | no value in this run (stretch: a run gave none; see below) |
+| static_monotonic | Least step between consecutive codes in any pairing of paths A and B (below 0: not monotonic) | at least 0 LSB | 0.805 | 0.746 (ff_hot 250 MS/s sample 6) | schematic | met |
+| latency_events_seen | Code steps and single-bit pulses whose output step is seen at no lag near the latency | at most 0 events | 0 | 0 (tt 250 MS/s) | schematic | met |
 <!-- /results-table -->
+
+The 400 MS/s stretch row (same run, sfdr bench at fclk = 400 MHz): SFDR 51.4 dBc at tt and 51.2 dBc at
+ff_hot; 21.9 dBc at ss_cold, where the image at fs/2 - fin dominates and the paths' hand-over is 128 ps
+apart (cause not analysed yet); no value at ss_hot, where the clock generator's divide-by-two does not
+toggle at 400 MHz (quarters Q1 and Q2 stay low; seen again in the timing group's bench at 400 MHz), so
+the DAC does not convert. It is a stretch row and gates nothing; it is on the pending list.
 
 The [Jujcap datasheet](docs/datasheet.md) has the pins, timing and plots; the [Design review
 table](docs/review.md) has each finding's bench and figure; [Design failures](docs/failures.md) keeps each
@@ -43,6 +72,12 @@ Two commands do everything on a machine with the tools below:
 
     make sim     # the whole DAC at the typical corner: prints SFDR, power and full-scale swing
     make test    # what CI runs (.ci/run): netlists, logic, pytest, then signoff run on all four corners
+
+`make sim` takes about 45 minutes (the sfdr run at 250 MS/s, 37 minutes at tt, is the long one); `make test`
+about 90 minutes on 8 cores (its log ends with the time of each simulation and the pending list). Two more
+targets serve the docs: `make blocks BLOCK_BENCHES="share_ratio driver_hd"` runs block benches at every
+corner, and `make plots` draws the plots below from the last `make test` (needs matplotlib,
+requirements-docs.txt).
 
 The project needs `signoff`, its sign-off command (`signoff run signoff/jujcap.toml`). Its last line is
 the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the

@@ -17,7 +17,7 @@ rows are not signed off until the array is drawn (signoff/pending).
 | D[7:0] | in | CMOS | offset binary, D7 the MSB; valid from 0.6 ns before to 0.6 ns after each rising CLK edge at the pin (the window every whole-DAC bench drives; see Timing) |
 | VREFT, VREFB | in | 0.27 V / 0.10 V | the array levels themselves; each pin takes its buffer's replica current (about 20 uA, flowing out of the pin) |
 | IBIAS | in | 50 uA into the pin | NMOS diode to VSS, about 0.50 V |
-| OUTP, OUTN | out | CM about 0.30 V | 300 mVpp differential full scale into 2 pF per side and 1 kohm across |
+| OUTP, OUTN | out | CM about 0.30 V | 300 mVpp differential full scale (nominal; 275 mVpp simulated at tt, see Performance) into 2 pF per side and 1 kohm across |
 
 ## Transfer function
 
@@ -53,7 +53,59 @@ at each corner, schematic, runs of 2026-12-22 00:10-00:20 UTC):
 ## Performance
 
 <!-- results-table -->
+From the CI run, `make test` on a clean clone of commit 49d0653 (2026-12-22, 74 minutes on 8 cores): build/signoff/jujcap/spec/values.csv of that run, generated into this table by
+python/results_table.py. Netlist: what the run simulated; no layout is drawn yet, so every
+transistor figure is on the schematic.
+
+| Row | What | Limit | tt | Worst (where) | Netlist | Status |
+|---|---|---|---|---|---|---|
+| dnl | DNL, largest \|DNL\| of the static ramp, array alone, untrimmed | at most 0.5 LSB | 0.243 | 0.402 (ff_hot 250 MS/s sample 1) | schematic | met |
+| inl | INL, largest \|INL\| of the static ramp, array alone, untrimmed | at most 1 LSB | 0.149 | 0.268 (ff_hot 250 MS/s sample 1) | schematic | met |
+| sfdr | SFDR, whole DAC, 128-point coherent tone at bin 31, 250 MS/s | at least 42 dBc | 58.8 | 51.9 (ss_hot 250 MS/s) | schematic | met |
+| settle | Last stage settling error at the end of its phase, 250 MS/s | at most 0.5 LSB | 1.06 | 1.37 (ss_hot 250 MS/s) | schematic | missed (pending) |
+| swing | Full-scale differential swing against 300 mVpp, untrimmed | -1.5 to 1.5 dB | -0.746 | -1.67 (ff_hot 250 MS/s) | schematic | missed (pending) |
+| latency | Latency spread over words and ping-pong paths (fixed latency) | at most 0 cycles | 0 | 1 (ss_hot 250 MS/s) | schematic | missed (pending) |
+| power | Total power while converting the SFDR tone, 250 MS/s | at most 10 mW | 6.12 | 6.12 (tt 250 MS/s) | schematic | met |
+| model_sfdr | \|model SFDR - transistor SFDR\| at the same tone | at most 3 dB | - | - | - | not built (pending) |
+| rtl | Deskew register bench failures | at most 0 failures | 0 | 0 (tt) | configured | met |
+| flow_period | Clock period that the flow constrains the deskew register to | at most 4 ns | - | - | - | not built (pending) |
+| flow_setup | Deskew register setup slack after routing, slow corner | at least 0 ns | - | - | - | not built (pending) |
+| flow_hold | Deskew register hold slack after routing, fast corner | at least 0 ns | - | - | - | not built (pending) |
+| flow_violations | Deskew register DRC, antenna and routing violations | at most 0 violations | - | - | - | not built (pending) |
+| sndr_model | SNDR across the Nyquist band on the model with kT/C noise and capacitor mismatch | at least 46 dB | - | - | - | not built (stretch) |
+| sfdr_400 | SFDR, whole DAC on transistors, 400 MS/s | at least 40 dBc | - | - | - | no value in this run (stretch: a run gave none; see below) |
+| static_monotonic | Least step between consecutive codes in any pairing of paths A and B (below 0: not monotonic) | at least 0 LSB | 0.805 | 0.746 (ff_hot 250 MS/s sample 6) | schematic | met |
+| latency_events_seen | Code steps and single-bit pulses whose output step is seen at no lag near the latency | at most 0 events | 0 | 0 (tt 250 MS/s) | schematic | met |
 <!-- /results-table -->
+
+The 400 MS/s stretch row (same run, sfdr bench at fclk = 400 MHz): SFDR 51.4 dBc at tt and 51.2 dBc at
+ff_hot; 21.9 dBc at ss_cold, where the image at fs/2 - fin dominates and the paths' hand-over is 128 ps
+apart (cause not analysed yet); no value at ss_hot, where the clock generator's divide-by-two does not
+toggle at 400 MHz (quarters Q1 and Q2 stay low; seen again in the timing group's bench at 400 MHz), so
+the DAC does not convert. It is a stretch row and gates nothing; it is on the pending list.
+
+Whole DAC at each corner (the same run; sfdr bench, 128 period means, tone at bin 31):
+
+| Corner | SFDR 250 MS/s (dBc) | SNDR (dB) | HD3 (dBc) | Image (dBc) | Power 250 MS/s (mW) | SFDR 400 MS/s (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 58.8 | 48.1 | -60.1 | -89.1 | 6.12 | 51.4 |
+| ss_cold | 56.6 | 47.9 | -59.4 | -85.6 | 4.85 | 21.9 |
+| ss_hot | 51.9 | 46.7 | -56.0 | -73.8 | 5.06 | no value |
+| ff_hot | 54.5 | 47.5 | -54.5 | -73.4 | 7.53 | 51.2 |
+
+Full-scale swing (swing bench): 275 mVpp at tt (-0.75 dB), 289 mVpp at ss_cold, 250 mVpp at ss_hot, 248
+mVpp at ff_hot. Static (array alone, 8 mismatch samples a corner): largest DNL 0.40 LSB and INL 0.27 LSB,
+both at ff_hot; least step between codes in any pairing of paths 0.75 LSB.
+
+## Known limitations of this first cut
+
+- Not yet met (each is a row of the pending list with its best figure): full-scale swing at ss_hot and
+  ff_hot; the last stage's settling error at 250 MS/s and the latency spread at ss_hot, both traced to the
+  reference buffers' recovery (an experiment with ideal references gave a settling error of 0.13 LSB at
+  tt); the reference buffers' offsets and recovery, the driver's HD3 (about -48 dBc alone) and input
+  capacitance, three bias currents at the slow and fast corners, and the array's output-switch residue.
+- Not built yet: the drawn array (so no extracted figure), the real-number model, and the deskew
+  register's flow (so its setup and hold at the CLK pin are not published beyond the window above).
 
 ## Blocks
 

@@ -184,3 +184,12 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Cause: the reference buffers' recovery (their block bench: 0.5-0.9 LSB left at the end of a precharge).
   A copy of the project with VRT and VRB from ideal sources gave 0.13 LSB at tt (2026-12-22).
 - Fix: none yet; the row stays pending with the reference buffer's rows.
+
+## 400 MS/s at the slow corners (stretch row)
+- Symptom: in the CI run the sfdr bench at 400 MHz gave no value at ss_hot ("the output switches of paths
+  A and B do not alternate": stage 7's enables switched once and stayed), and 21.9 dBc at ss_cold with the
+  image at fs/2 - fin at -21.9 dBc and the paths' hand-over 128 ps apart; 51.4 dBc at tt, 51.2 at ff_hot.
+- Cause (ss_hot): the timing group's bench at 400 MHz and ss_hot shows quarters Q0 and Q3 following CLK
+  and Q1, Q2 never rising: the clock generator's divide-by-two does not toggle at 400 MHz at that corner.
+  ss_cold: not analysed yet.
+- Fix: none yet (a stretch row; on the pending list).
