@@ -60,6 +60,9 @@ apart (cause not analysed yet); no value at ss_hot, where the clock generator's 
 toggle at 400 MHz (quarters Q1 and Q2 stay low; seen again in the timing group's bench at 400 MHz), so
 the DAC does not convert. It is a stretch row and gates nothing; it is on the pending list.
 
+The verdict of that run was SIGNOFF OPEN: everything that failed is on the pending list, so Jujcap is
+not signed off.
+
 The [Jujcap datasheet](docs/datasheet.md) has the pins, timing and plots; the [Design review
 table](docs/review.md) has each finding's bench and figure; [Design failures](docs/failures.md) keeps each
 design failure met.
