@@ -1,6 +1,6 @@
 * Jujcap latency bench: the whole DAC (deskew register as RTL in d_cosim). After 24 words of code 0 (the
-* reference buffers settle to the switching load: at ss_hot the level of code 0 still moved by 0.2-0.3 LSB a
-* period 60 ns after the start, which put the first one-LSB pulse at the wrong lag):
+* reference buffers settle to the switching load: with 12 words, at ss_hot, the level of code 0 still moved
+* by 0.2-0.3 LSB a period where the first pulses fell; with 24 it moves about 0.01 LSB a period there):
 *  - each bit alone pulsed high for one word on a base of code 0, twice (the two pulses three words
 *    apart, so one falls on path A and one on path B), bits 0 to 7 (48 words); every pulse is a rising and
 *    then a falling step of that bit alone;

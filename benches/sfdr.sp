@@ -10,7 +10,8 @@
 .param t0 = {3*tck}                     $ rising CLK edge 0 (50% at the pin)
 .param tsu = 0.6n th = 0.6n             $ setup and hold of D at the CLK pin (datasheet values)
 .param nslow = 0                        $ one clock rate (D pins: benches/include/dpins.spice)
-.param nwords = 146                     $ 10 warm-up words + 7 periods of latency + 128 + 1
+.param nwords = 146                     $ 128 in the record (the last whole periods) + 18 before it: the
+*                                        latency (6 periods) and warm-up; the tone is periodic in 128 words
 .param tstop = {t0 + nwords*tck}
 .csparam tck = {tck}
 .csparam vsup = {vdd}

@@ -3,7 +3,8 @@
 The deck writes v(OUTP) - v(OUTN), the output common mode and stage 7's two output-switch enables.
 Each output period starts where an output switch closes; a level is the mean over whole periods. Code 0
 is taken over periods 12-15 after rising CLK edge 0 and code 255 over periods 31-34 (the deck's word
-sequence puts code 0 on words 0-15 and 255 from word 16; the latency is about seven periods).
+sequence puts code 0 on words 0-15 and 255 from word 16; the latency is six periods at every corner in
+the latency bench, so periods 31-34 hold code 255 for 9-12 words and the output recursion has settled).
 Prints fs_db (20 log10 of the code-255 minus code-0 level over 0.300 V), fs_vpp_mv and out_cm_mv.
 """
 import os

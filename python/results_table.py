@@ -4,7 +4,8 @@
 
 For every row of the locked limits (and the project's own rows on whole-DAC benches) it prints the limit,
 the figure at tt, the worst figure over the corners and samples with where it was found, and met or
-missed; a row with no figure is "not built". The table replaces the text between the markers
+missed. A row with no figure is "not built" when no bench of the configuration prints it, and "no value
+in this run" when its bench exists but gave none. The table replaces the text between the markers
 <!-- results-table --> and <!-- /results-table --> in each FILE (generated text: edit this script).
 """
 import csv

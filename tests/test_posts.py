@@ -1,6 +1,7 @@
 """The benches' post-scripts on planted cases: behavioural waveforms (tests/behaviour.py) and level files
 written here, with known answers."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -181,3 +182,12 @@ def test_settle_unsettled_fast_half_is_seen(tmp_path):
 def test_settle_missing_file_fails(tmp_path):
     code, _, _ = post("post_settle.py", tmp_path)
     assert code != 0
+
+
+def test_settle_post_and_deck_agree_on_the_halves():
+    # post_settle.py cannot read the deck's parameters; both must name the same number of words a half.
+    deck = (ROOT / "benches" / "settle.sp").read_text()
+    nslow = int(re.search(r"^\.param nslow = (\d+)", deck, re.M).group(1))
+    post_text = (ROOT / "python" / "post_settle.py").read_text()
+    assert nslow == int(re.search(r"^NSLOW = (\d+)", post_text, re.M).group(1))
+    assert nslow == len(settle_codes())

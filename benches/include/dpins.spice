@@ -6,7 +6,7 @@
 *   .func word(n) {...}     the word sampled at rising edge n (n >= 0; words before edge 0 are word(0))
 *   .param nslow = ...      0 for one rate; the settle bench's two-rate run sets N: edges 0..N-1 are 2 tck
 *                           apart, the rest tck apart from edge N at t1 = t0 + 2 N tck (benches/include/
-*                           clock.spice makes the same clock)
+*                           clock2.spice makes the same clock)
 * Each D pin carries its bit of word(n) from tsu before edge n to th after it, and the complement of that
 * bit outside this window (a D-pin that is only valid inside the promised window;
 * second review of the plan, case 2). Edges are 50 ps (XSPICE bridges, 1 ps delay), levels 0 and vdd.

@@ -55,8 +55,8 @@ transistor figure is on the schematic.
 <!-- /results-table -->
 
 The 400 MS/s stretch row (same run, sfdr bench at fclk = 400 MHz): SFDR 51.4 dBc at tt and 51.2 dBc at
-ff_hot; 21.9 dBc at ss_cold, where the image at fs/2 - fin dominates and the paths' hand-over is 128 ps
-apart (cause not analysed yet); no value at ss_hot, where the clock generator's divide-by-two does not
+ff_hot; 21.9 dBc at ss_cold, where the image at fs/2 - fin dominates and the hand-over intervals are up to 128 ps
+off one period (cause not analysed yet); no value at ss_hot, where the clock generator's divide-by-two does not
 toggle at 400 MHz (quarters Q1 and Q2 stay low; seen again in the timing group's bench at 400 MHz), so
 the DAC does not convert. It is a stretch row and gates nothing; it is on the pending list.
 
@@ -77,7 +77,8 @@ Two commands do everything on a machine with the tools below:
     make test    # what CI runs (.ci/run): netlists, logic, pytest, then signoff run on all four corners
 
 `make sim` takes about 45 minutes (the sfdr run at 250 MS/s, 37 minutes at tt, is the long one); `make test`
-about 90 minutes on 8 cores (its log ends with the time of each simulation and the pending list). Two more
+about 75 minutes on 8 cores (74 in the CI run of 2026-12-22; its log ends with the time of each
+simulation and the pending list). Two more
 targets serve the docs: `make blocks BLOCK_BENCHES="share_ratio driver_hd"` runs block benches at every
 corner, and `make plots` draws the plots below from the last `make test` (needs matplotlib,
 requirements-docs.txt).

@@ -79,8 +79,8 @@ transistor figure is on the schematic.
 <!-- /results-table -->
 
 The 400 MS/s stretch row (same run, sfdr bench at fclk = 400 MHz): SFDR 51.4 dBc at tt and 51.2 dBc at
-ff_hot; 21.9 dBc at ss_cold, where the image at fs/2 - fin dominates and the paths' hand-over is 128 ps
-apart (cause not analysed yet); no value at ss_hot, where the clock generator's divide-by-two does not
+ff_hot; 21.9 dBc at ss_cold, where the image at fs/2 - fin dominates and the hand-over intervals are up to 128 ps
+off one period (cause not analysed yet); no value at ss_hot, where the clock generator's divide-by-two does not
 toggle at 400 MHz (quarters Q1 and Q2 stay low; seen again in the timing group's bench at 400 MHz), so
 the DAC does not convert. It is a stretch row and gates nothing; it is on the pending list.
 
@@ -100,10 +100,12 @@ both at ff_hot; least step between codes in any pairing of paths 0.75 LSB.
 ## Known limitations of this first cut
 
 - Not yet met (each is a row of the pending list with its best figure): full-scale swing at ss_hot and
-  ff_hot; the last stage's settling error at 250 MS/s and the latency spread at ss_hot, both traced to the
-  reference buffers' recovery (an experiment with ideal references gave a settling error of 0.13 LSB at
-  tt); the reference buffers' offsets and recovery, the driver's HD3 (about -48 dBc alone) and input
+  ff_hot; the last stage's settling error at 250 MS/s, traced to the reference buffers' recovery (an
+  experiment with ideal references gave a settling error of 0.13 LSB at tt); the latency spread at ss_hot,
+  where the same recovery is the suspected carrier; the reference buffers' offsets and recovery, the driver's HD3 (about -48 dBc alone) and input
   capacitance, three bias currents at the slow and fast corners, and the array's output-switch residue.
+- The 400 MS/s stretch: met at tt and ff_hot, 21.9 dBc at ss_cold, and no conversion at ss_hot, where the
+  clock generator's divide-by-two stops at 400 MHz.
 - Not built yet: the drawn array (so no extracted figure), the real-number model, and the deskew
   register's flow (so its setup and hold at the CLK pin are not published beyond the window above).
 
@@ -115,9 +117,9 @@ both at ff_hot; least step between codes in any pairing of paths 0.75 LSB.
 | clkgen | input inverter, cross-coupled NOR non-overlap pair with rppd RC, parity latches, four quarter phases Q0-Q3 and four bridged phases H0-H3, CKD | 91 MOS, 2 rppd |
 | stagebuf (x7), stagebuf_7, stagebuf_m1 | per path a bit latch, NAND input gates, phase splitters and drivers for SN, PH, PL and complements | 82 / 86 / 44 MOS |
 | array | stages -1..7, paths A/B, sides P/N: 36 units of 296 fF cap_cmim with their transmission gates | 36 units |
-| refbuf (x2) | NMOS flipped-voltage follower lifted by a replica, 60 pF decap | 10 MOS |
+| refbuf (x2) | NMOS flipped-voltage follower lifted by a replica, 60 pF decap | 10 MOS, 1 rppd, 2 cap_cmim |
 | driver | degenerated PMOS pair 64/0.13 um, tails 2 x 1.25 mA, rppd loads 240 ohm | 5 MOS, 3 rppd |
-| bias | NMOS mirrors from the 50 uA pin current | 4 MOS |
+| bias | NMOS mirrors from the 50 uA pin current | 4 MOS, 1 cap_cmim |
 
 ## Plots
 

@@ -145,6 +145,12 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   singular. Not the parity, which has one DC solution (a half keeper); a .nodeset on all parity nodes did
   not help.
 - Fix: `.option rshunt=1e12` (0.3 pA at 0.3 V) in the timing bench and in benches/include/options.spice.
+- Then: the whole DAC with the deskew register's flip-flops on transistors (sfdr at ss_cold) failed gmin,
+  source stepping and the transient operating point with 1e12 and 1e11, and the first CI run lost that
+  run. With 1e10 (benches/include/options.spice) gmin and source stepping still fail at ss_cold in every
+  whole-DAC bench, and ngspice's transient operating point succeeds; the CI run of 2026-12-22 notes it, as
+  it does for refbuf_tran at every corner and sw_residue at tt and ss_cold (not analysed yet). Latches may
+  start unresolved: every whole-DAC bench runs at least 12 clock periods before its first measured one.
 
 ## Settle bench: a scalar indexed
 - Symptom: the settle bench stopped at once ("indexing a scalar (tstop1)").
@@ -165,6 +171,15 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   (27 minutes a corner); then both rates went into one transient (the first 38 clock edges 2 T apart, the
   same 38 words again T apart; benches/include/clock2.spice), with the register back in d_cosim.
 
+## Latency bench: spread 1-2 at every corner in the first CI run
+- Symptom: the CI run of the first cut failed latency at all four corners (spread_cycles 1 to 2), though
+  the cross-correlation gave one latency.
+- Cause: every code change was an event, pulse ends included; a one-LSB pulse's end lands on the periods
+  of its start's recursion tail, (1-a) of it, and of the paths' output offset, so its best lag wandered
+  (at tt: 0.33 against 0.47 LSB at L and L+1).
+- Fix: only the starts of pulses and runs are events; the offset between the paths is taken out (later
+  replaced, see the next entry).
+
 ## Latency bench: a one-LSB pulse counted as not seen at ss_hot
 - Symptom: latency at ss_hot gave spread_cycles 1 with weak_events 1 (tt and ss_cold: 0); the first bit-0
   pulse moved its output by 0.48 LSB at the latency against the half-LSB threshold, the same pulse on the
@@ -176,6 +191,9 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   before it, which goes between the same two paths, so a path offset drops out even where it drifts; the
   full-scale steps fall both ways on both paths (a run of four words moves them). tests/test_posts.py
   plants a path offset that drifts from 0.6 LSB to 0 along the run.
+- Outcome (CI run of 2026-12-22): spread 0 at tt, ss_cold and ff_hot; still 1 at ss_hot, now with the first
+  one-LSB pulse at lag 5 (0.58 LSB against 0.43 at lag 6): a 0.34 LSB kick four periods before the pulse's
+  output, when its bit enters stage 0, the reference buffers being the suspected carrier (row pending).
 
 ## Settle error from the reference buffers
 - Symptom: settle.error_lsb 0.95 LSB at tt and 1.32 LSB at ss_cold (register on transistors, two runs),
@@ -188,7 +206,8 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 ## 400 MS/s at the slow corners (stretch row)
 - Symptom: in the CI run the sfdr bench at 400 MHz gave no value at ss_hot ("the output switches of paths
   A and B do not alternate": stage 7's enables switched once and stayed), and 21.9 dBc at ss_cold with the
-  image at fs/2 - fin at -21.9 dBc and the paths' hand-over 128 ps apart; 51.4 dBc at tt, 51.2 at ff_hot.
+  image at fs/2 - fin at -21.9 dBc and hand-over intervals up to 128 ps off one period; 51.4 dBc at tt,
+  51.2 at ff_hot.
 - Cause (ss_hot): the timing group's bench at 400 MHz and ss_hot shows quarters Q0 and Q3 following CLK
   and Q1, Q2 never rising: the clock generator's divide-by-two does not toggle at 400 MHz at that corner.
   ss_cold: not analysed yet.
