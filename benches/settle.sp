@@ -1,24 +1,19 @@
-* Jujcap settle bench: the whole DAC (deskew register as RTL in d_cosim) runs one word sequence twice in one
-* transient, first at fclk/2 (the first nslow clock edges 2 tck apart), then at {fclk}. The sequence: 12
-* words of 0, then runs of three words 0, 255, 0, 128, 127, 255, then 8 words of 0 (38 words); its steps
-* are full scale both ways and the mid-scale step where every bit changes. The array output v(AOUTP) -
-* v(AOUTN) is taken where each output switch opens (the end of stage 7's phase). The output recursion
-* y[n] = a x[n] + (1-a) y[n-1] does not depend on the rate, so any difference between the two halves, word
-* by word, is incomplete settling at {fclk} (review R5). python/post_settle.py prints error_lsb.
-* (One transient with both rates: Icarus in d_cosim cannot be started again after a reset, so the two
-* rates are not two runs; and the register on transistors cost 27 minutes a corner against about 12.)
+* Jujcap settle bench
 
+* One transient runs the word sequence first at fclk/2 (edges 2 tck apart), then at fclk; Icarus in d_cosim
+* cannot be restarted after a reset, so the two rates cannot be two runs.
 .param tck = {1/fclk}
 .param t0 = {3*tck}
 .param tsu = 0.6n th = 0.6n
-.param nslow = 38                        $ words at fclk/2; the same 38 words follow at fclk
+.param nslow = 44                        $ words at fclk/2; the same 44 words follow at fclk
 .param tstop = {t0 + 2*nslow*tck + (nslow + 8)*tck}
 .csparam tck = {tck}
 .csparam nslow = {nslow}
-.func sw(m) {255*u(m-0.5)*u(1.5-m) + 128*u(m-2.5)*u(3.5-m) + 127*u(m-3.5)*u(4.5-m) + 255*u(m-4.5)*u(5.5-m)}
+* 12 words of 0, runs of three of 0, 255, 0, 128, 127, 255, then 255 held for six words, then 0
+.func sw(m) {255*u(m-0.5)*u(1.5-m) + 128*u(m-2.5)*u(3.5-m) + 127*u(m-3.5)*u(4.5-m) + 255*u(m-4.5)*u(7.5-m)}
 .func sq(j) {sw(floor((j - 12) / 3))}
 .func word(n) {sq(n - nslow*u(n - nslow + 0.5))}
-.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=1e-12
+.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=0.3n
 
 .include benches/include/dac_rtl.spice
 .include benches/include/dpins.spice

@@ -10,7 +10,7 @@
 .param nslow = 0                        $ one clock rate (D pins: benches/include/dpins.spice)
 .csparam tck = {tck}
 .func word(n) {255 * u(n - 15.5)}
-.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=1e-12
+.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=0.3n
 
 .include benches/include/dac_rtl.spice
 .include benches/include/dpins.spice

@@ -161,3 +161,63 @@ def handovers(t, en_a, en_b, level, closing=True):
 def word_index(times, t0, period):
     """Which clock period each time lies in, counted from rising edge 0 at t0 (floor)."""
     return np.floor((np.asarray(times) - t0) / period + 1e-9).astype(int)
+
+
+def fit_recursion(y, first, last):
+    """Fit y[n] = a x + (1 - a) y[n-1] over words first..last (inclusive) of a held code, with its own a
+    and x for even (path A) and odd (path B) words. The words must follow a large step, so that
+    y[n-1] moves. Returns (a_a, a_b, x_a, x_b)."""
+    from scipy import optimize
+    y = np.asarray(y, dtype=float)
+    n = np.arange(first, last + 1)
+    if first < 1 or last >= len(y) or len(n) < 4:
+        raise ValueError("need at least four words after the first")
+    odd = n % 2 == 1
+
+    def residual(p):
+        a = np.where(odd, p[1], p[0])
+        x = np.where(odd, p[3], p[2])
+        return y[n] - a * x - (1 - a) * y[n - 1]
+
+    start = [0.8, 0.8, y[last - 1], y[last]]
+    got = optimize.least_squares(residual, start, xtol=1e-14, ftol=1e-14)
+    if not got.success or not 0 < got.x[0] <= 1 or not 0 < got.x[1] <= 1:
+        raise ValueError("the output recursion does not fit the step")
+    return tuple(float(v) for v in got.x)
+
+
+def unroll_recursion(y, a_a, a_b):
+    """Each word's own level x[n] = (y[n] - (1 - a) y[n-1]) / a, a by the path of word n (even: A).
+    x[0] is not defined and is returned as nan."""
+    y = np.asarray(y, dtype=float)
+    a = np.where(np.arange(len(y)) % 2 == 1, a_b, a_a)
+    x = np.full(len(y), np.nan)
+    x[1:] = (y[1:] - (1 - a[1:]) * y[:-1]) / a[1:]
+    return x
+
+
+def circuit_distortion(samples, codes, cycles):
+    """Largest spur of a record less an ideal DAC of the same codes, against the record's tone (dBc).
+
+    The ideal output is g code + c passed through y[n] = a x[n] + (1 - a) y[n-1], periodic in the
+    record; g, c and a are fitted to the samples by least squares. Returns (dbc, a, residual array)."""
+    from scipy import optimize
+    s = np.asarray(samples, dtype=float)
+    k = np.asarray(codes, dtype=float)
+    points = len(s)
+    if len(k) != points:
+        raise ValueError("samples and codes differ in length")
+    f = np.fft.rfftfreq(points)
+
+    def ideal(p):
+        gain, offset, a = p
+        h = a / (1 - (1 - a) * np.exp(-2j * np.pi * f))      # the recursion's response, circular
+        return np.fft.irfft(np.fft.rfft(gain * k + offset) * h, points)
+
+    span = np.ptp(s) / max(np.ptp(k), 1)
+    got = optimize.least_squares(lambda p: s - ideal(p), [span, s.mean() - span * k.mean(), 0.8],
+                                 bounds=([-np.inf, -np.inf, 0.05], [np.inf, np.inf, 1.0]))
+    residual = s - ideal(got.x)
+    power = np.abs(np.fft.rfft(s - s.mean())) ** 2
+    rest = np.abs(np.fft.rfft(residual - residual.mean())) ** 2
+    return 10 * np.log10(max(rest.max(), 1e-300) / power[cycles]), float(got.x[2]), residual

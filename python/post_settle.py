@@ -1,14 +1,4 @@
-"""Post-script of the settle bench: settle_wave.txt in the run folder (one transient at two rates).
-
-The file holds the array output v(AOUTP) - v(AOUTN) and stage 7's two output-switch enables. The first
-NSLOW clock edges are 2 T apart from t0 = 3 T, the rest T apart from t1 = t0 + 2 NSLOW T; both halves carry
-the same NSLOW words. The value of each word is taken where its output switch opens (an enable falls
-through vdd/2). Each opening gets a period index: (t - t0) / 2T rounded down before t1 + T/2, NSLOW +
-(t - t1) / T rounded down after it (the two agree between t1 and t1 + T, so the split is not critical). The
-slow half's period k carries the same word as the fast half's period NSLOW + k. Prints error_lsb, the
-largest |fast - slow| over periods k = 12 .. NSLOW, in LSB of the differential array output (the slow
-half's full scale / 255), and words (how many were compared).
-"""
+"""Settle figures from the two-rate run"""
 import os
 import sys
 from pathlib import Path
@@ -19,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 SKIP = 12          # periods of warm-up before words are compared
-NSLOW = 38         # words of each half (benches/settle.sp, nslow)
+NSLOW = 44         # words of each half (benches/settle.sp, nslow)
+ZERO = (16, 17, 18)      # output periods of held code 0 (words 9..11)
+FULL = (40, 41, 42)      # output periods of held code 255 (words 33..35)
 
 
 def main():
@@ -44,11 +36,17 @@ def main():
     common = sorted(k for k in slow if k in fast and SKIP <= k <= NSLOW)
     if len(common) < 20:
         sys.exit(f"post_settle: only {len(common)} words in both halves")
-    levels = np.array([slow[k] for k in common])
-    lsb = (levels.max() - levels.min()) / 255
-    if lsb <= 0:
-        sys.exit("post_settle: the slow half shows no full scale")
-    error = np.array([fast[k] - slow[k] for k in common]) / lsb
+    # read each half in its own endpoint scale: its held 0 and 255 levels
+    scaled = []
+    for half in (slow, fast):
+        if not all(k in half for k in ZERO + FULL):
+            sys.exit("post_settle: a held level is missing from a half")
+        zero = np.mean([half[k] for k in ZERO])
+        lsb = (np.mean([half[k] for k in FULL]) - zero) / 255
+        if lsb <= 0:
+            sys.exit("post_settle: a half shows no full scale")
+        scaled.append({k: (half[k] - zero) / lsb for k in common})
+    error = np.array([scaled[1][k] - scaled[0][k] for k in common])
     print(f"error_lsb = {np.max(np.abs(error)):.4g}")
     print(f"words = {len(common)}")
     print(f"worst_word = {common[int(np.argmax(np.abs(error)))]}")

@@ -1,17 +1,4 @@
-"""Post-script of the static bench: DNL and INL from levels.txt in the run folder ($SIGNOFF_DIR).
-
-levels.txt holds 256 lines `code vA vB`: each code's level (volts, differential) on path A and on
-path B. Prints, as `name = value`:
-  dnl_lsb, inl_lsb     largest |DNL| over the four pairings A-A, B-B, A-B, B-A; largest |INL| of either
-                       path against the common endpoint line (the locked rows' figures)
-  dnl_aa_lsb, dnl_bb_lsb, dnl_cross_lsb, inl_a_lsb, inl_b_lsb   the same, per pairing and path
-  ab_lsb               largest |level A - level B| of one code
-  min_step_lsb         least step between consecutive codes in any pairing (below 0: not monotonic)
-  dnl_63_lsb, dnl_127_lsb, dnl_191_lsb   signed DNL at 63/64, 127/128, 191/192, the pairing of largest
-                       magnitude (review finding R1)
-  lsb_mv               the endpoint LSB
-Exits non-zero on a missing file or a line it cannot read.
-"""
+"""Static ramp post-script: DNL, INL and the SFDR of the path mismatch"""
 import os
 import sys
 from pathlib import Path
@@ -21,34 +8,50 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
+LEAD = 12          # words 0-5 code 255, words 6-11 code 0
+PER = 2            # words per code of the ramp, one on each path
 
-def read_levels(path):
+
+def read_words(path):
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
         words = line.split()
         try:
-            if len(words) != 3:
+            if len(words) != 2 or int(float(words[0])) != len(rows):
                 raise ValueError
-            rows.append((int(float(words[0])), float(words[1]), float(words[2])))
+            rows.append(float(words[1]))
         except ValueError:
             sys.exit(f"post_static: {path}:{number}: cannot read '{line.strip()}'")
-    codes = [r[0] for r in rows]
-    if codes != list(range(measure.CODES)):
-        sys.exit(f"post_static: {path} must hold codes 0..{measure.CODES - 1} once each, in order")
-    return np.array([r[1] for r in rows]), np.array([r[2] for r in rows])
+    if len(rows) != LEAD + PER * measure.CODES:
+        sys.exit(f"post_static: {path} holds {len(rows)} words, expected {LEAD + PER * measure.CODES}")
+    return np.array(rows)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    a, b = read_levels(folder / "levels.txt")
-    got = measure.linearity(a, b)
+    y = read_words(folder / "words.txt")
+
+    # each word's own level through the output recursion, a fitted per path on the step to code 0
+    try:
+        a_a, a_b, _, _ = measure.fit_recursion(y, 6, LEAD - 1)
+    except ValueError as error:
+        sys.exit(f"post_static: {error}")
+    x = measure.unroll_recursion(y, a_a, a_b)
+    level_a = x[LEAD::PER]
+    level_b = x[LEAD + 1::PER]
+    np.savetxt(folder / "levels.txt", np.column_stack([np.arange(measure.CODES), level_a, level_b]),
+               fmt=["%d", "%.9g", "%.9g"])
+    print("static: levels of 256 codes on both paths written to levels.txt")
+
+    got = measure.linearity(level_a, level_b)
     dnl, inl = got["dnl"], got["inl"]
 
     def worst(step):
-        values = [d[step] for d in dnl.values()]
-        return max(values, key=abs)
+        return max((d[step] for d in dnl.values()), key=abs)
+
+    # the bin-31 tone built from the two paths' levels, even words on A
+    codes = measure.tone_codes()
+    tone = np.where(np.arange(len(codes)) % 2 == 0, level_a[codes], level_b[codes])
 
     figures = {
         "dnl_lsb": got["dnl_lsb"],
@@ -64,6 +67,9 @@ def main():
         "dnl_127_lsb": worst(127),
         "dnl_191_lsb": worst(191),
         "lsb_mv": got["lsb"] * 1e3,
+        "a_path_a": a_a,
+        "a_path_b": a_b,
+        "sfdr_mismatch_dbc": measure.spectrum(tone, 31)["sfdr_dbc"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -8,7 +8,7 @@
 * (checked with a rotating pass-through module). tb/deskew_cosim.sv takes in = {din[7:0], clk}.
 * The compiled model build/rtl/deskew_cosim.vvp is made by make. The deck itself defines the model
 * deskew_vlog, since signoff writes the project's root for $ROOT only in the deck's own text:
-*   .model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=1e-12
+*   .model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=0.3n
 .subckt jujcap_deskew_rtl CLK DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS
 .model deskew_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model deskew_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)

@@ -21,15 +21,16 @@ def post(script, folder, fclk=2.5e8, vdd=1.2):
     done = subprocess.run([sys.executable, str(ROOT / "python" / script)], env=env, capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
+        name, found, value = line.partition(" = ")
+        if found:
+            figures[name] = float(value)
     return done.returncode, figures, done.stderr
 
 
 def latency_codes():
     """The latency bench's word sequence (benches/latency.sp, lwd): single-bit pulses on both paths, then
     full-scale steps both ways on both paths."""
-    words = [0] * 24
+    words = [0] * 16
     for m in range(48):
         words.append((1 << (m // 6)) if m % 3 == 0 else 0)
     for k in range(25):
@@ -112,49 +113,104 @@ def test_sfdr_sees_path_skew(tmp_path):
     assert got["sfdr_dbc"] < 45
 
 
+def test_sfdr_circuit_distortion_sees_a_spur_under_quantisation(tmp_path):
+    # A spur at bin 5, 65 dB under the tone: the quantised tone's own spurs (about 57 dBc) hide it from
+    # sfdr_dbc, and circuit_dbc reads it back.
+    codes = list(measure.tone_codes()) * 2
+    t, vout, a, b, _ = behaviour.run(codes[:146])
+    amplitude = 127.5 * 0.0013 * 10 ** (-65 / 20)
+    vout = vout + amplitude * np.sin(2 * np.pi * 5 / 128 * (t / 4e-9))
+    behaviour.write(tmp_path / "sfdr_wave.txt", t, [vout, a, b])
+    code, got, err = post("post_sfdr.py", tmp_path)
+    assert code == 0, err
+    assert got["sfdr_dbc"] < 59
+    droop = 20 * np.log10(abs(0.79 / (1 - 0.21 * np.exp(-2j * np.pi * 31 / 128))))
+    assert got["circuit_dbc"] == pytest.approx(65 + droop, abs=0.5)
+    # The behavioural output steps on a time point, so each period mean takes half a time step of the
+    # next word, and the fitted a reads about 0.80 for 0.79.
+    assert got["recursion_a"] == pytest.approx(0.79, abs=0.02)
+
+
+def test_sfdr_circuit_distortion_of_an_ideal_dac(tmp_path):
+    code, got, err = tone_run(tmp_path)
+    assert code == 0, err
+    assert got["circuit_dbc"] > 80
+
+
+def static_words(path, level_a, level_b, a_a=0.77, a_b=0.78):
+    """The static bench's words.txt for given code levels: words 0-5 at code 255, 6-11 at code 0, then
+    every code on path A and then path B, through the output recursion with its own a per path."""
+    x = [level_a[255], level_b[255]] * 3 + [level_a[0], level_b[0]] * 3
+    for c in range(256):
+        x += [level_a[c], level_b[c]]
+    y, previous = [], 0.0
+    for n, v in enumerate(x):
+        a = a_b if n % 2 else a_a
+        previous = a * v + (1 - a) * previous
+        y.append(previous)
+    Path(path).write_text("".join(f"{n} {v:.12g}\n" for n, v in enumerate(y)))
+
+
 def test_static_paths_kept_apart(tmp_path):
-    # Second review of the plan, case 1: A 0.7 LSB high, B 0.7 LSB low; the mean would be perfect.
+    # A 0.7 LSB high, B 0.7 LSB low: their mean would be perfect.
     c = np.arange(256)
     lsb = 0.00133
-    np.savetxt(tmp_path / "levels.txt", np.c_[c, -0.17 + lsb * (c + 0.7), -0.17 + lsb * (c - 0.7)], fmt="%d %.9g %.9g")
+    static_words(tmp_path / "words.txt", -0.17 + lsb * (c + 0.7), -0.17 + lsb * (c - 0.7))
     code, got, err = post("post_static.py", tmp_path)
     assert code == 0, err
+    assert got["a_path_a"] == pytest.approx(0.77, abs=1e-6)
+    assert got["a_path_b"] == pytest.approx(0.78, abs=1e-6)
     assert got["dnl_lsb"] == pytest.approx(1.4, abs=1e-3)
     assert got["min_step_lsb"] == pytest.approx(-0.4, abs=1e-3)
     assert got["inl_lsb"] == pytest.approx(0.7, abs=1e-3)
 
 
+def test_static_path_gain_mismatch_sets_the_image(tmp_path):
+    # Path B 0.5% low in gain: the bin-31 tone built from the levels shows its image at fs/2 - fin.
+    c = np.arange(256)
+    lsb = 0.00133
+    level_a = lsb * (c - 127.5)
+    level_b = 0.995 * level_a
+    static_words(tmp_path / "words.txt", level_a, level_b)
+    code, got, err = post("post_static.py", tmp_path)
+    assert code == 0, err
+    codes = measure.tone_codes()
+    tone = np.where(np.arange(128) % 2 == 0, level_a[codes], level_b[codes])
+    assert got["sfdr_mismatch_dbc"] == pytest.approx(measure.spectrum(tone, 31)["sfdr_dbc"], abs=0.01)
+    assert got["sfdr_mismatch_dbc"] < 54
+
+
 def test_static_refuses_a_short_file(tmp_path):
-    (tmp_path / "levels.txt").write_text("0 0.1 0.1\n1 0.2 0.2\n")
+    (tmp_path / "words.txt").write_text("0 0.1\n1 0.2\n")
     code, _, _ = post("post_static.py", tmp_path)
     assert code != 0
 
 
 def test_static_refuses_an_unreadable_line(tmp_path):
     c = np.arange(256)
-    lines = [f"{k} {0.001 * k} {0.001 * k}" for k in c]
-    lines[100] = "100 nan? 0.1"
-    (tmp_path / "levels.txt").write_text("\n".join(lines))
+    static_words(tmp_path / "words.txt", 0.001 * c, 0.001 * c)
+    lines = (tmp_path / "words.txt").read_text().splitlines()
+    lines[100] = "100 nan?"
+    (tmp_path / "words.txt").write_text("\n".join(lines))
     code, _, _ = post("post_static.py", tmp_path)
     assert code != 0
 
 
 def settle_codes():
-    """One half of the settle bench's sequence (benches/settle.sp, sq): 12 words of 0, runs of three words
-    0, 255, 0, 128, 127, 255, then 8 words of 0."""
+    """One half of the settle bench's sequence (benches/settle.sp, sq)."""
     runs = [0, 255, 0, 128, 127, 255]
-    return [0] * 12 + [c for c in runs for _ in range(3)] + [0] * 8
+    return [0] * 12 + [c for c in runs for _ in range(3)] + [255] * 6 + [0] * 8
 
 
-def settle_wave(path, a_fast=0.79, period=4e-9):
+def settle_wave(path, a_fast=0.79, period=4e-9, lsb_fast=0.0013):
     """The settle bench's two-rate waveform from two behavioural runs: the sequence at 2 T from t0 = 3 T,
-    then again at T from t1 = t0 + 2 * 38 T, joined at t1 + T/2. a_fast below a stands for a last stage
-    that has not settled at the fast rate."""
+    then again at T from t1 = t0 + 2 * 44 T, joined at t1 + T/2. a_fast below a stands for a last stage
+    that has not settled at the fast rate, lsb_fast for a gain that differs with the rate."""
     codes = settle_codes()
     t1 = 3 * period + 2 * len(codes) * period
     ts, vs, as_, bs, _ = behaviour.run(codes + [0], period=2 * period)
     ts = ts - 3 * period                               # edge 0 at 3 T, as in the deck
-    tf, vf, af, bf, _ = behaviour.run(codes + [0] * 8, period=period, a=a_fast)
+    tf, vf, af, bf, _ = behaviour.run(codes + [0] * 8, period=period, a=a_fast, lsb=lsb_fast)
     tf = tf + t1 - 3 * period                          # edge 0 of the fast half at t1
     cut = t1 + period / 2
     keep_s, keep_f = ts < cut, tf >= cut
@@ -177,6 +233,15 @@ def test_settle_unsettled_fast_half_is_seen(tmp_path):
     code, got, err = post("post_settle.py", tmp_path)
     assert code == 0, err
     assert got["error_lsb"] > 0.5
+
+
+def test_settle_rate_dependent_gain_is_not_settling(tmp_path):
+    # A full scale 0.5% lower at fclk (reference droop) moves code 255 by 1.3 LSB, but each half is read
+    # in its own scale.
+    settle_wave(tmp_path / "settle_wave.txt", lsb_fast=0.0013 * 0.995)
+    code, got, err = post("post_settle.py", tmp_path)
+    assert code == 0, err
+    assert got["error_lsb"] < 0.05
 
 
 def test_settle_missing_file_fails(tmp_path):

@@ -1,6 +1,4 @@
-* bias_currents: the whole analog part (spice/analog.spice) at its operating point, 50 uA into IBIAS.
-* Prints every current that the bias sets, as a ratio to its target (1.0 = on target), and the power of
-* each block at this corner. Array outputs held at the common mode (0.185 V), outputs loaded as the spec says.
+* bias_currents: currents set by the bias block, 50 uA into IBIAS
 .include spice/analog.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -16,29 +14,32 @@ Rx outp outn 1k
 .control
 set num_threads=1
 op
+
+* each current as a ratio to its target
 let r_ibd = @n.xana.xbias.xnd.nsg13_lv_nmos[ids]/50e-6
 let r_ibt = @n.xana.xbias.xnt.nsg13_lv_nmos[ids]/20e-6
 let r_ibb = @n.xana.xbias.xnb.nsg13_lv_nmos[ids]/20e-6
 let r_tail1 = abs(@n.xana.xdrv.xt1.nsg13_lv_pmos[ids])/1.25e-3
 let r_tail2 = abs(@n.xana.xdrv.xt2.nsg13_lv_pmos[ids])/1.25e-3
-let r_vrt_m1 = @n.xana.xrt.xm1.nsg13_lv_nmos[ids]/300e-6
-let r_vrt_pu = abs(@n.xana.xrt.xpu.nsg13_lv_pmos[ids])/260e-6
-let r_vrt_rep = @n.xana.xrt.xm3.nsg13_lv_nmos[ids]/20e-6
-let r_vrb_m1 = @n.xana.xrb.xm1.nsg13_lv_nmos[ids]/300e-6
-let r_vrb_pu = abs(@n.xana.xrb.xpu.nsg13_lv_pmos[ids])/260e-6
-let r_vrb_rep = @n.xana.xrb.xm3.nsg13_lv_nmos[ids]/20e-6
+let r_vrt_m1 = @n.xana.xrt.xm1.nsg13_lv_nmos[ids]/40e-6
+let r_vrt_md = @n.xana.xrt.xmd.nsg13_lv_nmos[ids]/20e-6
+let r_vrt_rep = @n.xana.xrt.xm3.nsg13_lv_nmos[ids]/15e-6
+let r_vrb_m1 = @n.xana.xrb.xm1.nsg13_lv_nmos[ids]/40e-6
+let r_vrb_md = @n.xana.xrb.xmd.nsg13_lv_nmos[ids]/20e-6
+let r_vrb_rep = @n.xana.xrb.xm3.nsg13_lv_nmos[ids]/15e-6
 echo "ratio_ibd = $&r_ibd"
 echo "ratio_ibt = $&r_ibt"
 echo "ratio_ibb = $&r_ibb"
 echo "ratio_tail1 = $&r_tail1"
 echo "ratio_tail2 = $&r_tail2"
 echo "ratio_vrt_follower = $&r_vrt_m1"
-echo "ratio_vrt_pullup = $&r_vrt_pu"
+echo "ratio_vrt_cascode = $&r_vrt_md"
 echo "ratio_vrt_replica = $&r_vrt_rep"
 echo "ratio_vrb_follower = $&r_vrb_m1"
-echo "ratio_vrb_pullup = $&r_vrb_pu"
+echo "ratio_vrb_cascode = $&r_vrb_md"
 echo "ratio_vrb_replica = $&r_vrb_rep"
-let worst = max(abs(vecmax(r_ibd)-1), abs(vecmax(r_tail1)-1))
+
+* power of the analog part
 let p_total = 1000*v(vdd)*(-i(vdd))
 echo "power_analog_mw = $&p_total"
 .endc

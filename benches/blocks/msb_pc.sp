@@ -1,76 +1,92 @@
-* msb_pc: stage 7 (MSB) unit precharge in its one quarter (review R2)
-*
-* A stage-7 unit (unit_7; its out switch off towards an output node at 0.185 V, the far side of the
-* previous stage's share pair on its top) starts from the other reference (an ideal,
-* charge-free switch sets it, and opens before the precharge) and precharges through pcH to VRT from
-* VRB, or through pcL to VRB from VRT, in one quarter (T/2 less the 150 ps gap, 50 ps edges, T = 1/fclk).
-* A twin unit gets the same window stretched by 1 ns. Both carry the same opening kick, so the
-* difference of the two tops, each read 0.2 ns after its own window shut (the same leakage time),
-* is the settling error of the quarter alone.
-* Figures: msb_pc_err_uv (the larger of pcH and pcL, uV), msb_pc_err_lsb in LSB = 0.17 V/256,
-* msb_pc_residue_ppm = error / (VRT - VRB) in ppm (budget 100 ppm = 1e-4 at ss_cold and ss_hot).
-.param TW={1/fclk} TG=150p TR=50p TST=1n T1=1n
-.csparam TW={1/fclk}
-.csparam TST=1n
-.csparam T1=1n
+* msb_pc: stage 7 eq and precharge
+
+* Two stage-7 buffers (path A) each drive a P and N pair of unit_7 with its eq switch. Both pairs start
+* at the references' extremes (P at VRT, N at VRB, set by ideal switches that open first). The bit latch
+* stays closed and holds 1, its DC state, so after eq P precharges back to VRT through pcH and N to VRB
+* through pcL. The second buffer's quarter is
+* 1 ns longer: each top is read 0.2 ns after its own precharge ends, so the difference of the two pairs
+* is the settling residue of the real window, what eq leaves of the quarter.
+.param TW={1/fclk} TG=220p TR=50p TST=1n T1=1n
+.csparam T1={T1}
+.csparam TST={TST}
+.csparam vsup={vdd}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VRT VRT 0 0.27
 VRB VRB 0 0.10
 VMID VMID 0 0.185
-* initial set (ideal switches) until T1; precharge from T1 + TG/2 for a quarter less the gap
+
+* start: P at VRT and N at VRB
 VRS RS 0 PWL(0 {vdd} {T1-5p} {vdd} {T1} 0)
-VP  P  0 PWL(0 0 {T1+TG/2-TR/2} 0 {T1+TG/2+TR/2} {vdd} {T1+TW/2-TG/2-TR/2} {vdd} {T1+TW/2-TG/2+TR/2} 0)
-VPB PB 0 PWL(0 {vdd} {T1+TG/2-TR/2} {vdd} {T1+TG/2+TR/2} 0 {T1+TW/2-TG/2-TR/2} 0 {T1+TW/2-TG/2+TR/2} {vdd})
-VPS  PS  0 PWL(0 0 {T1+TG/2-TR/2} 0 {T1+TG/2+TR/2} {vdd} {T1+TW/2-TG/2-TR/2+TST} {vdd} {T1+TW/2-TG/2+TR/2+TST} 0)
-VPSB PSB 0 PWL(0 {vdd} {T1+TG/2-TR/2} {vdd} {T1+TG/2+TR/2} 0 {T1+TW/2-TG/2-TR/2+TST} 0 {T1+TW/2-TG/2+TR/2+TST} {vdd})
 .model SWI sw(vt={vdd/2} vh=0 ron=100 roff=1e15)
-* pcH from VRB to VRT: quarter (TH) and stretched (THS)
-XUH  TH  VMID VRT VRB P  PB  VSS VDD VSS VDD VDD VSS unit_7
-XUHS THS VMID VRT VRB PS PSB VSS VDD VSS VDD VDD VSS unit_7
-XDHa VMID TH VSS VDD VDD VSS tgate_h
-XDHb VMID TH VSS VDD VDD VSS tgate_h
-XDHSa VMID THS VSS VDD VDD VSS tgate_h
-XDHSb VMID THS VSS VDD VDD VSS tgate_h
-SIH  TH  VRB RS 0 SWI
-SIHS THS VRB RS 0 SWI
-* pcL from VRT to VRB
-XUL  TL  VMID VRT VRB VSS VDD P  PB  VSS VDD VDD VSS unit_7
-XULS TLS VMID VRT VRB VSS VDD PS PSB VSS VDD VDD VSS unit_7
-XDLa VMID TL VSS VDD VDD VSS tgate_h
-XDLb VMID TL VSS VDD VDD VSS tgate_h
-XDLSa VMID TLS VSS VDD VDD VSS tgate_h
-XDLSb VMID TLS VSS VDD VDD VSS tgate_h
-SIL  TL  VRT RS 0 SWI
-SILS TLS VRT RS 0 SWI
+SIP TP VRT RS 0 SWI
+SIN TN VRB RS 0 SWI
+SIPS TPS VRT RS 0 SWI
+SINS TNS VRB RS 0 SWI
+
+* precharge quarter (about the clkgen's least, 1.78 ns) and the stretched one
+VQP QP 0 PWL(0 0 {T1+TG/2-TR/2} 0 {T1+TG/2+TR/2} {vdd} {T1+TW/2-TG/2-TR/2} {vdd} {T1+TW/2-TG/2+TR/2} 0)
+VQPS QPS 0 PWL(0 0 {T1+TG/2-TR/2} 0 {T1+TG/2+TR/2} {vdd} {T1+TW/2-TG/2-TR/2+TST} {vdd} {T1+TW/2-TG/2+TR/2+TST} 0)
+XBUF 0 QP 0 0 0 0 0 SN SNB PH PHB PL PLB EQ EQB SN_B SNB_B PH_B PHB_B PL_B PLB_B EQ_B EQB_B VDD VSS stagebuf_7
+XBUFS 0 QPS 0 0 0 0 0 SNS SNBS PHS PHBS PLS PLBS EQS EQBS SNS_B SNBS_B PHS_B PHBS_B PLS_B PLBS_B EQS_B EQBS_B VDD VSS stagebuf_7
+
+* each pair with every device the array hangs on a stage-7 top
+XUP TP VMID VRT VRB PH PHB PL PLB VSS VDD VDD VSS unit_7
+XUN TN VMID VRT VRB PL PLB PH PHB VSS VDD VDD VSS unit_7
+XDPa VMID TP VSS VDD VDD VSS tgate_h
+XDPb VMID TP VSS VDD VDD VSS tgate_h
+XDNa VMID TN VSS VDD VDD VSS tgate_h
+XDNb VMID TN VSS VDD VDD VSS tgate_h
+XEQ TP TN EQ EQB VDD VSS tgate
+XUPS TPS VMID VRT VRB PHS PHBS PLS PLBS VSS VDD VDD VSS unit_7
+XUNS TNS VMID VRT VRB PLS PLBS PHS PHBS VSS VDD VDD VSS unit_7
+XDPSa VMID TPS VSS VDD VDD VSS tgate_h
+XDPSb VMID TPS VSS VDD VDD VSS tgate_h
+XDNSa VMID TNS VSS VDD VDD VSS tgate_h
+XDNSb VMID TNS VSS VDD VDD VSS tgate_h
+XEQS TPS TNS EQS EQBS VDD VSS tgate
+
 .control
 set num_threads=1
-save v(TH) v(THS) v(TL) v(TLS)
-let tstop = T1 + TW/2 + TST + 0.5n
-tran 5p $&tstop 0 20p
-* each top is read 0.2 ns after its own window shut, so both have leaked for the same time
-let tm = T1 + TW/2 + 0.2n
-let tms = tm + TST
-meas tran vh find v(TH) at=$&tm
-meas tran vhs find v(THS) at=$&tms
-meas tran vl find v(TL) at=$&tm
-meas tran vls find v(TLS) at=$&tms
-let eh = abs(vh - vhs)
-let el = abs(vl - vls)
-let emx = eh
-if el > eh
-  let emx = el
-end
-let err_uv = 1e6*emx
-let err_lsb = emx/(0.17/256)
-let resid = 1e6*emx/0.17
-let kick_h_mv = 1e3*(vhs - 0.27)
-let kick_l_mv = 1e3*(vls - 0.10)
+save v(TP) v(TN) v(TPS) v(TNS) v(EQ) v(PH) v(PHS) v(QP)
+let tstop = T1 + TST + 3n
+tran 2p $&tstop 0 10p
+let half = vsup/2
 
-echo msb_pc_err_uv = $&err_uv
-echo msb_pc_err_lsb = $&err_lsb
+* eq residual at the end of eq, against the start
+meas tran te when v(EQ)=$&half fall=1
+meas tran tpc when v(PH)=$&half rise=1
+meas tran tend when v(PH)=$&half fall=1
+meas tran tends when v(PHS)=$&half fall=1
+meas tran vpa find v(TP) at=$&T1
+meas tran vna find v(TN) at=$&T1
+let tm = te + 20p
+meas tran vpe find v(TP) at=$&tm
+meas tran vne find v(TN) at=$&tm
+let eq_res = 100*abs(vpe - vne)/abs(vpa - vna)
+
+* precharge residue, each pair read 0.2 ns after its own window
+let tr1 = tend + 0.2n
+let tr2 = tends + 0.2n
+meas tran vp find v(TP) at=$&tr1
+meas tran vn find v(TN) at=$&tr1
+meas tran vps find v(TPS) at=$&tr2
+meas tran vns find v(TNS) at=$&tr2
+let ep = abs(vp - vps)
+let en = abs(vn - vns)
+let emx = ep
+if en > ep
+  let emx = en
+end
+let resid = 1e6*emx/0.17
+let err_lsb = emx/(0.17/256)
+let pc_ns = 1e9*(tend - tpc)
+let gap_ps = 1e12*(tpc - te)
+
+echo eq_residual_pct = $&eq_res
 echo msb_pc_residue_ppm = $&resid
-echo msb_pc_kick_h_mv = $&kick_h_mv
-echo msb_pc_kick_l_mv = $&kick_l_mv
+echo msb_pc_err_lsb = $&err_lsb
+echo msb_pc_window_ns = $&pc_ns
+echo eq_pc_gap_ps = $&gap_ps
 .endc
 .end

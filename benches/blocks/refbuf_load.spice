@@ -1,22 +1,50 @@
-* refbuf_load.spice: the array's load on VRT and VRB for the reference-buffer bench, built from ideal parts.
-* 36 units of 296 fF (stages -1..7 x paths A/B x sides P/N), each with a precharge switch to VRT or VRB
-* chosen by its bit (P side: bit 1 to VRT; N side: inverted; stage -1: VRB on both sides) and a share
-* switch to the next stage's unit of its path and side (stage 7: the output switch to AOP/AON).
-* Switches are conductances V(ctl)/R with 0..1 V phases (so edges are smooth); R from the plan's budget:
-* pc about 1 kohm (0.5-1.5 kohm), stage 7's pc 0.55 kohm (R2), share/out 1.0 kohm (at most 1.3 kohm).
-* Phases (from the bench): Qi quarters of 2T, Hi = Qi + gap + Q(i+1). Path A stage k: sn in Q(k+1),
-* pc in H(k+2); stage 7: out in H0, pc in Q2; path B: every phase index + 2 (mod 4).
-* Parameter code (0..255) is the held input word; b0..b7 its bits. load = 0 disconnects every switch.
+* refbuf_load.spice: ideal array load on VRT and VRB
 
+* One unit: 296 fF with its precharge switches to VRT or VRB (by its bit) and its share switch to the
+* next stage. Switches are conductances V(ctl)/R driven by 0..1 V phases, so their edges are smooth.
 .subckt refbuf_iunit TOP NEXT VRT VRB PC SN bit=0 rpc=1k rsh=1k load=1
 C1 TOP 0 296f
-Rlk TOP 0 1T
+Rlk TOP VRB 1T
 Bh TOP VRT I = {load*bit/rpc} * V(PC) * V(TOP,VRT)
 Bl TOP VRB I = {load*(1-bit)/rpc} * V(PC) * V(TOP,VRB)
 Bs TOP NEXT I = {load/rsh} * V(SN) * V(TOP,NEXT)
 .ends refbuf_iunit
 
-.subckt refbuf_iarray VRT VRB AOP AON Q0 Q1 Q2 Q3 H0 H1 H2 H3 code=0 rpc=1k rpc7=0.55k rsh=1k load=1
+* Phases of the period 2T, 0..1 V: Qi quarters (share), Hi = Qi + gap + Q(i+1) (stage 7 out), Ei the eq
+* pulse at the start of a precharge, Pi precharge over two quarters and Ri stage 7's precharge over one,
+* both starting teq + tgap after the quarter.
+.subckt refbuf_phases Q0 Q1 Q2 Q3 H0 H1 H2 H3 E0 E1 E2 E3 P0 P1 P2 P3 R0 R1 R2 R3
++ q=2n gap=0.1n tedge=50p teq=0.4n tgap=75p
+.param tpc={teq+tgap}
+Vq0 Q0 0 pulse(0 1 {0*q+gap/2} {tedge} {tedge} {q-gap-tedge} {4*q})
+Vq1 Q1 0 pulse(0 1 {1*q+gap/2} {tedge} {tedge} {q-gap-tedge} {4*q})
+Vq2 Q2 0 pulse(0 1 {2*q+gap/2} {tedge} {tedge} {q-gap-tedge} {4*q})
+Vq3 Q3 0 pulse(0 1 {3*q+gap/2} {tedge} {tedge} {q-gap-tedge} {4*q})
+Vh0 H0 0 pulse(0 1 {0*q+gap/2} {tedge} {tedge} {2*q-gap-tedge} {4*q})
+Vh1 H1 0 pulse(0 1 {1*q+gap/2} {tedge} {tedge} {2*q-gap-tedge} {4*q})
+Vh2 H2 0 pulse(0 1 {2*q+gap/2} {tedge} {tedge} {2*q-gap-tedge} {4*q})
+Vh3 H3 0 pulse(0 1 {3*q+gap/2} {tedge} {tedge} {2*q-gap-tedge} {4*q})
+Ve0 E0 0 pulse(0 1 {0*q+gap/2} {tedge} {tedge} {teq-tedge} {4*q})
+Ve1 E1 0 pulse(0 1 {1*q+gap/2} {tedge} {tedge} {teq-tedge} {4*q})
+Ve2 E2 0 pulse(0 1 {2*q+gap/2} {tedge} {tedge} {teq-tedge} {4*q})
+Ve3 E3 0 pulse(0 1 {3*q+gap/2} {tedge} {tedge} {teq-tedge} {4*q})
+Vp0 P0 0 pulse(0 1 {0*q+gap/2+tpc} {tedge} {tedge} {2*q-gap-tedge-tpc} {4*q})
+Vp1 P1 0 pulse(0 1 {1*q+gap/2+tpc} {tedge} {tedge} {2*q-gap-tedge-tpc} {4*q})
+Vp2 P2 0 pulse(0 1 {2*q+gap/2+tpc} {tedge} {tedge} {2*q-gap-tedge-tpc} {4*q})
+Vp3 P3 0 pulse(0 1 {3*q+gap/2+tpc} {tedge} {tedge} {2*q-gap-tedge-tpc} {4*q})
+Vr0 R0 0 pulse(0 1 {0*q+gap/2+tpc} {tedge} {tedge} {q-gap-tedge-tpc} {4*q})
+Vr1 R1 0 pulse(0 1 {1*q+gap/2+tpc} {tedge} {tedge} {q-gap-tedge-tpc} {4*q})
+Vr2 R2 0 pulse(0 1 {2*q+gap/2+tpc} {tedge} {tedge} {q-gap-tedge-tpc} {4*q})
+Vr3 R3 0 pulse(0 1 {3*q+gap/2+tpc} {tedge} {tedge} {q-gap-tedge-tpc} {4*q})
+.ends refbuf_phases
+
+* The 36 units (stages -1..7, paths A and B, sides P and N) and the 16 eq switches of stages 0..7.
+* P side: bit 1 precharges to VRT; N side takes the inverted bit; stage -1 goes to VRB on both sides.
+* Path A stage k: sn in Q(k+1), eq and pc from Q(k+2); stage 7: out in H0, eq and pc in Q2. Path B: +2.
+* Switch resistances from the budgets: pc 1 kohm, stage 7's pc 0.36 kohm, share and out 1 kohm, eq
+* 1.2 kohm. load = 0 opens every switch.
+.subckt refbuf_iarray VRT VRB AOP AON Q0 Q1 Q2 Q3 H0 H1 H2 H3 E0 E1 E2 E3 P0 P1 P2 P3 R0 R1 R2 R3
++ code=0 rpc=1k rpc7=0.36k rsh=1k req=1.2k load=1
 .param b0 = {floor(code/1) - 2*floor(code/2)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b2 = {floor(code/4) - 2*floor(code/8)}
@@ -25,40 +53,66 @@ Bs TOP NEXT I = {load/rsh} * V(SN) * V(TOP,NEXT)
 .param b5 = {floor(code/32) - 2*floor(code/64)}
 .param b6 = {floor(code/64) - 2*floor(code/128)}
 .param b7 = {floor(code/128) - 2*floor(code/256)}
-xu_M1_A_P T_M1_A_P T_0_A_P VRT VRB H1 Q0 refbuf_iunit bit={0} rpc={rpc} rsh={rsh} load={load}
-xu_0_A_P T_0_A_P T_1_A_P VRT VRB H2 Q1 refbuf_iunit bit={b0} rpc={rpc} rsh={rsh} load={load}
-xu_1_A_P T_1_A_P T_2_A_P VRT VRB H3 Q2 refbuf_iunit bit={b1} rpc={rpc} rsh={rsh} load={load}
-xu_2_A_P T_2_A_P T_3_A_P VRT VRB H0 Q3 refbuf_iunit bit={b2} rpc={rpc} rsh={rsh} load={load}
-xu_3_A_P T_3_A_P T_4_A_P VRT VRB H1 Q0 refbuf_iunit bit={b3} rpc={rpc} rsh={rsh} load={load}
-xu_4_A_P T_4_A_P T_5_A_P VRT VRB H2 Q1 refbuf_iunit bit={b4} rpc={rpc} rsh={rsh} load={load}
-xu_5_A_P T_5_A_P T_6_A_P VRT VRB H3 Q2 refbuf_iunit bit={b5} rpc={rpc} rsh={rsh} load={load}
-xu_6_A_P T_6_A_P T_7_A_P VRT VRB H0 Q3 refbuf_iunit bit={b6} rpc={rpc} rsh={rsh} load={load}
-xu_7_A_P T_7_A_P AOP VRT VRB Q2 H0 refbuf_iunit bit={b7} rpc={rpc7} rsh={rsh} load={load}
-xu_M1_A_N T_M1_A_N T_0_A_N VRT VRB H1 Q0 refbuf_iunit bit={0} rpc={rpc} rsh={rsh} load={load}
-xu_0_A_N T_0_A_N T_1_A_N VRT VRB H2 Q1 refbuf_iunit bit={(1-b0)} rpc={rpc} rsh={rsh} load={load}
-xu_1_A_N T_1_A_N T_2_A_N VRT VRB H3 Q2 refbuf_iunit bit={(1-b1)} rpc={rpc} rsh={rsh} load={load}
-xu_2_A_N T_2_A_N T_3_A_N VRT VRB H0 Q3 refbuf_iunit bit={(1-b2)} rpc={rpc} rsh={rsh} load={load}
-xu_3_A_N T_3_A_N T_4_A_N VRT VRB H1 Q0 refbuf_iunit bit={(1-b3)} rpc={rpc} rsh={rsh} load={load}
-xu_4_A_N T_4_A_N T_5_A_N VRT VRB H2 Q1 refbuf_iunit bit={(1-b4)} rpc={rpc} rsh={rsh} load={load}
-xu_5_A_N T_5_A_N T_6_A_N VRT VRB H3 Q2 refbuf_iunit bit={(1-b5)} rpc={rpc} rsh={rsh} load={load}
-xu_6_A_N T_6_A_N T_7_A_N VRT VRB H0 Q3 refbuf_iunit bit={(1-b6)} rpc={rpc} rsh={rsh} load={load}
-xu_7_A_N T_7_A_N AON VRT VRB Q2 H0 refbuf_iunit bit={(1-b7)} rpc={rpc7} rsh={rsh} load={load}
-xu_M1_B_P T_M1_B_P T_0_B_P VRT VRB H3 Q2 refbuf_iunit bit={0} rpc={rpc} rsh={rsh} load={load}
-xu_0_B_P T_0_B_P T_1_B_P VRT VRB H0 Q3 refbuf_iunit bit={b0} rpc={rpc} rsh={rsh} load={load}
-xu_1_B_P T_1_B_P T_2_B_P VRT VRB H1 Q0 refbuf_iunit bit={b1} rpc={rpc} rsh={rsh} load={load}
-xu_2_B_P T_2_B_P T_3_B_P VRT VRB H2 Q1 refbuf_iunit bit={b2} rpc={rpc} rsh={rsh} load={load}
-xu_3_B_P T_3_B_P T_4_B_P VRT VRB H3 Q2 refbuf_iunit bit={b3} rpc={rpc} rsh={rsh} load={load}
-xu_4_B_P T_4_B_P T_5_B_P VRT VRB H0 Q3 refbuf_iunit bit={b4} rpc={rpc} rsh={rsh} load={load}
-xu_5_B_P T_5_B_P T_6_B_P VRT VRB H1 Q0 refbuf_iunit bit={b5} rpc={rpc} rsh={rsh} load={load}
-xu_6_B_P T_6_B_P T_7_B_P VRT VRB H2 Q1 refbuf_iunit bit={b6} rpc={rpc} rsh={rsh} load={load}
-xu_7_B_P T_7_B_P AOP VRT VRB Q0 H2 refbuf_iunit bit={b7} rpc={rpc7} rsh={rsh} load={load}
-xu_M1_B_N T_M1_B_N T_0_B_N VRT VRB H3 Q2 refbuf_iunit bit={0} rpc={rpc} rsh={rsh} load={load}
-xu_0_B_N T_0_B_N T_1_B_N VRT VRB H0 Q3 refbuf_iunit bit={(1-b0)} rpc={rpc} rsh={rsh} load={load}
-xu_1_B_N T_1_B_N T_2_B_N VRT VRB H1 Q0 refbuf_iunit bit={(1-b1)} rpc={rpc} rsh={rsh} load={load}
-xu_2_B_N T_2_B_N T_3_B_N VRT VRB H2 Q1 refbuf_iunit bit={(1-b2)} rpc={rpc} rsh={rsh} load={load}
-xu_3_B_N T_3_B_N T_4_B_N VRT VRB H3 Q2 refbuf_iunit bit={(1-b3)} rpc={rpc} rsh={rsh} load={load}
-xu_4_B_N T_4_B_N T_5_B_N VRT VRB H0 Q3 refbuf_iunit bit={(1-b4)} rpc={rpc} rsh={rsh} load={load}
-xu_5_B_N T_5_B_N T_6_B_N VRT VRB H1 Q0 refbuf_iunit bit={(1-b5)} rpc={rpc} rsh={rsh} load={load}
-xu_6_B_N T_6_B_N T_7_B_N VRT VRB H2 Q1 refbuf_iunit bit={(1-b6)} rpc={rpc} rsh={rsh} load={load}
-xu_7_B_N T_7_B_N AON VRT VRB Q0 H2 refbuf_iunit bit={(1-b7)} rpc={rpc7} rsh={rsh} load={load}
+
+* path A, P side
+xu_M1_A_P T_M1_A_P T_0_A_P VRT VRB P1 Q0 refbuf_iunit bit={0} rpc={rpc} rsh={rsh} load={load}
+xu_0_A_P T_0_A_P T_1_A_P VRT VRB P2 Q1 refbuf_iunit bit={b0} rpc={rpc} rsh={rsh} load={load}
+xu_1_A_P T_1_A_P T_2_A_P VRT VRB P3 Q2 refbuf_iunit bit={b1} rpc={rpc} rsh={rsh} load={load}
+xu_2_A_P T_2_A_P T_3_A_P VRT VRB P0 Q3 refbuf_iunit bit={b2} rpc={rpc} rsh={rsh} load={load}
+xu_3_A_P T_3_A_P T_4_A_P VRT VRB P1 Q0 refbuf_iunit bit={b3} rpc={rpc} rsh={rsh} load={load}
+xu_4_A_P T_4_A_P T_5_A_P VRT VRB P2 Q1 refbuf_iunit bit={b4} rpc={rpc} rsh={rsh} load={load}
+xu_5_A_P T_5_A_P T_6_A_P VRT VRB P3 Q2 refbuf_iunit bit={b5} rpc={rpc} rsh={rsh} load={load}
+xu_6_A_P T_6_A_P T_7_A_P VRT VRB P0 Q3 refbuf_iunit bit={b6} rpc={rpc} rsh={rsh} load={load}
+xu_7_A_P T_7_A_P AOP VRT VRB R2 H0 refbuf_iunit bit={b7} rpc={rpc7} rsh={rsh} load={load}
+
+* path A, N side
+xu_M1_A_N T_M1_A_N T_0_A_N VRT VRB P1 Q0 refbuf_iunit bit={0} rpc={rpc} rsh={rsh} load={load}
+xu_0_A_N T_0_A_N T_1_A_N VRT VRB P2 Q1 refbuf_iunit bit={(1-b0)} rpc={rpc} rsh={rsh} load={load}
+xu_1_A_N T_1_A_N T_2_A_N VRT VRB P3 Q2 refbuf_iunit bit={(1-b1)} rpc={rpc} rsh={rsh} load={load}
+xu_2_A_N T_2_A_N T_3_A_N VRT VRB P0 Q3 refbuf_iunit bit={(1-b2)} rpc={rpc} rsh={rsh} load={load}
+xu_3_A_N T_3_A_N T_4_A_N VRT VRB P1 Q0 refbuf_iunit bit={(1-b3)} rpc={rpc} rsh={rsh} load={load}
+xu_4_A_N T_4_A_N T_5_A_N VRT VRB P2 Q1 refbuf_iunit bit={(1-b4)} rpc={rpc} rsh={rsh} load={load}
+xu_5_A_N T_5_A_N T_6_A_N VRT VRB P3 Q2 refbuf_iunit bit={(1-b5)} rpc={rpc} rsh={rsh} load={load}
+xu_6_A_N T_6_A_N T_7_A_N VRT VRB P0 Q3 refbuf_iunit bit={(1-b6)} rpc={rpc} rsh={rsh} load={load}
+xu_7_A_N T_7_A_N AON VRT VRB R2 H0 refbuf_iunit bit={(1-b7)} rpc={rpc7} rsh={rsh} load={load}
+
+* path B, P side
+xu_M1_B_P T_M1_B_P T_0_B_P VRT VRB P3 Q2 refbuf_iunit bit={0} rpc={rpc} rsh={rsh} load={load}
+xu_0_B_P T_0_B_P T_1_B_P VRT VRB P0 Q3 refbuf_iunit bit={b0} rpc={rpc} rsh={rsh} load={load}
+xu_1_B_P T_1_B_P T_2_B_P VRT VRB P1 Q0 refbuf_iunit bit={b1} rpc={rpc} rsh={rsh} load={load}
+xu_2_B_P T_2_B_P T_3_B_P VRT VRB P2 Q1 refbuf_iunit bit={b2} rpc={rpc} rsh={rsh} load={load}
+xu_3_B_P T_3_B_P T_4_B_P VRT VRB P3 Q2 refbuf_iunit bit={b3} rpc={rpc} rsh={rsh} load={load}
+xu_4_B_P T_4_B_P T_5_B_P VRT VRB P0 Q3 refbuf_iunit bit={b4} rpc={rpc} rsh={rsh} load={load}
+xu_5_B_P T_5_B_P T_6_B_P VRT VRB P1 Q0 refbuf_iunit bit={b5} rpc={rpc} rsh={rsh} load={load}
+xu_6_B_P T_6_B_P T_7_B_P VRT VRB P2 Q1 refbuf_iunit bit={b6} rpc={rpc} rsh={rsh} load={load}
+xu_7_B_P T_7_B_P AOP VRT VRB R0 H2 refbuf_iunit bit={b7} rpc={rpc7} rsh={rsh} load={load}
+
+* path B, N side
+xu_M1_B_N T_M1_B_N T_0_B_N VRT VRB P3 Q2 refbuf_iunit bit={0} rpc={rpc} rsh={rsh} load={load}
+xu_0_B_N T_0_B_N T_1_B_N VRT VRB P0 Q3 refbuf_iunit bit={(1-b0)} rpc={rpc} rsh={rsh} load={load}
+xu_1_B_N T_1_B_N T_2_B_N VRT VRB P1 Q0 refbuf_iunit bit={(1-b1)} rpc={rpc} rsh={rsh} load={load}
+xu_2_B_N T_2_B_N T_3_B_N VRT VRB P2 Q1 refbuf_iunit bit={(1-b2)} rpc={rpc} rsh={rsh} load={load}
+xu_3_B_N T_3_B_N T_4_B_N VRT VRB P3 Q2 refbuf_iunit bit={(1-b3)} rpc={rpc} rsh={rsh} load={load}
+xu_4_B_N T_4_B_N T_5_B_N VRT VRB P0 Q3 refbuf_iunit bit={(1-b4)} rpc={rpc} rsh={rsh} load={load}
+xu_5_B_N T_5_B_N T_6_B_N VRT VRB P1 Q0 refbuf_iunit bit={(1-b5)} rpc={rpc} rsh={rsh} load={load}
+xu_6_B_N T_6_B_N T_7_B_N VRT VRB P2 Q1 refbuf_iunit bit={(1-b6)} rpc={rpc} rsh={rsh} load={load}
+xu_7_B_N T_7_B_N AON VRT VRB R0 H2 refbuf_iunit bit={(1-b7)} rpc={rpc7} rsh={rsh} load={load}
+
+* eq switches, P top to N top of each stage and path
+Beq_0_A T_0_A_P T_0_A_N I = {load/req} * V(E2) * V(T_0_A_P,T_0_A_N)
+Beq_1_A T_1_A_P T_1_A_N I = {load/req} * V(E3) * V(T_1_A_P,T_1_A_N)
+Beq_2_A T_2_A_P T_2_A_N I = {load/req} * V(E0) * V(T_2_A_P,T_2_A_N)
+Beq_3_A T_3_A_P T_3_A_N I = {load/req} * V(E1) * V(T_3_A_P,T_3_A_N)
+Beq_4_A T_4_A_P T_4_A_N I = {load/req} * V(E2) * V(T_4_A_P,T_4_A_N)
+Beq_5_A T_5_A_P T_5_A_N I = {load/req} * V(E3) * V(T_5_A_P,T_5_A_N)
+Beq_6_A T_6_A_P T_6_A_N I = {load/req} * V(E0) * V(T_6_A_P,T_6_A_N)
+Beq_7_A T_7_A_P T_7_A_N I = {load/req} * V(E2) * V(T_7_A_P,T_7_A_N)
+Beq_0_B T_0_B_P T_0_B_N I = {load/req} * V(E0) * V(T_0_B_P,T_0_B_N)
+Beq_1_B T_1_B_P T_1_B_N I = {load/req} * V(E1) * V(T_1_B_P,T_1_B_N)
+Beq_2_B T_2_B_P T_2_B_N I = {load/req} * V(E2) * V(T_2_B_P,T_2_B_N)
+Beq_3_B T_3_B_P T_3_B_N I = {load/req} * V(E3) * V(T_3_B_P,T_3_B_N)
+Beq_4_B T_4_B_P T_4_B_N I = {load/req} * V(E0) * V(T_4_B_P,T_4_B_N)
+Beq_5_B T_5_B_P T_5_B_N I = {load/req} * V(E1) * V(T_5_B_P,T_5_B_N)
+Beq_6_B T_6_B_P T_6_B_N I = {load/req} * V(E2) * V(T_6_B_P,T_6_B_N)
+Beq_7_B T_7_B_P T_7_B_N I = {load/req} * V(E0) * V(T_7_B_P,T_7_B_N)
 .ends refbuf_iarray

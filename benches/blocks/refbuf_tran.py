@@ -1,30 +1,58 @@
-"""Post-script of refbuf_tran: VRT and VRB at the end of every precharge (each quarter boundary less half
-the gap, where an H or Q phase falls) over the last 5 periods, against the same buffer with no load.
-Errors in LSB of the idle dV (dV/256); the spread is that of the mean VRT - VRB between the four codes."""
+"""Reference levels at the end of every precharge, from the refbuf_tran waveforms."""
 import os
+
 import numpy as np
 
 run = os.environ.get("SIGNOFF_DIR", ".")
 fclk = float(os.environ.get("SIGNOFF_FCLK", "250e6"))
-q, gap = 0.5 / fclk, 0.1e-9
-load = lambda name: np.loadtxt(os.path.join(run, f"refbuf_tran_{name}.dat"))
-idle = load("idle")
-vrt0, vrb0 = idle[-1, 1], idle[-1, 3]
-lsb = (vrt0 - vrb0) / 256
-worst_t = worst_b = 0.0
-means = []
-for code in (0, 85, 170, 255):
-    d = load(code)
-    t, vt, vb = d[:, 0], d[:, 1], d[:, 3]
-    tn = np.arange(1, int(t[-1] / q) + 1) * q - gap / 2
-    tn = tn[(tn > t[-1] - 10 / fclk) & (tn < t[-1])]
-    et, eb = np.interp(tn, t, vt) - vrt0, np.interp(tn, t, vb) - vrb0
-    worst_t = max(worst_t, np.abs(et).max())
-    worst_b = max(worst_b, np.abs(eb).max())
-    means.append(np.mean(et - eb))
-    print(f"err_vrt_{code}_lsb = {np.abs(et).max() / lsb:.3f}")
-    print(f"err_vrb_{code}_lsb = {np.abs(eb).max() / lsb:.3f}")
-print(f"dv_idle_mv = {1000 * (vrt0 - vrb0):.3f}")
-print(f"err_vrt_lsb = {worst_t / lsb:.3f}")
-print(f"err_vrb_lsb = {worst_b / lsb:.3f}")
-print(f"dv_spread_mv = {1000 * (max(means) - min(means)):.4f}")
+quarter, gap = 0.5 / fclk, 0.1e-9
+lsb = 0.17 / 256
+codes = (0, 85, 170, 255)
+
+
+def levels(name):
+    """VRT and VRB at each quarter end of the last 20 periods, as arrays [cycle, quarter]."""
+    data = np.loadtxt(os.path.join(run, f"refbuf_tran_{name}.dat"))
+    t, vrt, vrb = data[:, 0], data[:, 1], data[:, 3]
+    cycles = 10
+    first = int(round(t[-1] / (4 * quarter))) - cycles
+    ends = (first * 4 + np.arange(1, 4 * cycles + 1)) * quarter - gap / 2
+    shape = (cycles, 4)
+    return np.interp(ends, t, vrt).reshape(shape), np.interp(ends, t, vrb).reshape(shape)
+
+
+# read each held code
+print("reading the idle run and the four held codes")
+idle = np.loadtxt(os.path.join(run, "refbuf_tran_idle.dat"))
+vrt_idle, vrb_idle = idle[-1, 1], idle[-1, 3]
+top, bottom = {}, {}
+for code in codes:
+    top[code], bottom[code] = levels(code)
+
+# mean level at each quarter end, per code
+top_q = np.array([top[c].mean(axis=0) for c in codes])
+bottom_q = np.array([bottom[c].mean(axis=0) for c in codes])
+dv_q = top_q - bottom_q
+
+# code-dependent part: spread over the codes at each quarter end, worst quarter
+code_part = (dv_q.max(axis=0) - dv_q.min(axis=0)).max()
+print(f"dv_code_lsb = {code_part / lsb:.4f}")
+print(f"err_vrt_lsb = {(top_q.max(axis=0) - top_q.min(axis=0)).max() / lsb:.4f}")
+print(f"err_vrb_lsb = {(bottom_q.max(axis=0) - bottom_q.min(axis=0)).max() / lsb:.4f}")
+
+# odd against even stages: spread over the four quarter ends, worst code
+quarter_part = (dv_q.max(axis=1) - dv_q.min(axis=1)).max()
+print(f"dv_quarter_lsb = {quarter_part / lsb:.4f}")
+
+# spread of the mean VRT - VRB over the codes, and the load's mean droop
+means = dv_q.mean(axis=1)
+print(f"dv_spread_mv = {1000 * (means.max() - means.min()):.4f}")
+print(f"dv_idle_mv = {1000 * (vrt_idle - vrb_idle):.3f}")
+print(f"dv_droop_mv = {1000 * ((vrt_idle - vrb_idle) - means.mean()):.3f}")
+
+# drift over the measured cycles, to show that the run has settled
+drift = max(abs((top[c][-1] - bottom[c][-1]) - (top[c][0] - bottom[c][0])).max() for c in codes)
+print(f"dv_drift_lsb = {drift / lsb:.4f}")
+for code in codes:
+    row = " ".join(f"{1000 * v:.3f}" for v in dv_q[codes.index(code)])
+    print(f"code {code}: VRT - VRB at the four quarter ends {row} mV")

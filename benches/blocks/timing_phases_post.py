@@ -15,6 +15,9 @@ argument) and prints, as `name = value`:
                              and SN; stage 7 OUT_A vs OUT_B; PH vs PL)
   nonoverlap30_min_ps        the same with the switch taken as on above 30 % of VDD (stricter)
   nonoverlap_pair            index of the worst pair (printed as text in a comment line)
+  eq_width_min_ns, eq_width_max_ns   width of the EQ pulses of stages 0..7 (50 %)
+  eq_gap_min_ps              least separation, 50 % to 50 %, between EQ and the PH/PL pulse after it
+  pc7_min_ns                 least width of stage 7's PH/PL pulse (what eq leaves of its quarter)
   out_skew_ps                largest deviation of the interval between an OUT_A edge and the next
                              OUT_B edge (and B to A) from one clock period (A/B out-edge skew)
   bit_errors                 PC windows where the wrong one of PH/PL pulsed, the right one missed
@@ -112,21 +115,30 @@ def main():
     stages = ["M1"] + [str(k) for k in range(8)]
     paths = "AB"
     names = [f"{n}_{s}_{p}" for s in stages for p in paths for n in ("SN", "PH", "PL")]
+    names += [f"EQ_{s}_{p}" for s in stages[1:] for p in paths]
     P50 = {n: pulses(t, v(n), vdd / 2, t0, t1) for n in names}
     P30 = {n: pulses(t, v(n), 0.3 * vdd, t0, t1) for n in names}
     for s in stages:
         for p in paths:
             if s != "7":
                 widths += [b - a for a, b in P50[f"SN_{s}_{p}"]]
-            else:
-                widths += [b - a for x in ("PH", "PL") for a, b in P50[f"{x}_7_{p}"]]
     figs["quarter_min_ns"] = min(widths) * 1e9
+    pc7 = [b - a for p in paths for x in ("PH", "PL") for a, b in P50[f"{x}_7_{p}"]]
+    figs["pc7_min_ns"] = min(pc7) * 1e9
+    eqw = [b - a for s in stages[1:] for p in paths for a, b in P50[f"EQ_{s}_{p}"]]
+    figs["eq_width_min_ns"] = min(eqw) * 1e9
+    figs["eq_width_max_ns"] = max(eqw) * 1e9
+    figs["eq_gap_min_ps"] = min(separation(P50[f"EQ_{s}_{p}"], P50[f"{x}_{s}_{p}"])
+                                for s in stages[1:] for p in paths for x in ("PH", "PL")
+                                if P50[f"{x}_{s}_{p}"]) * 1e12
 
     # edges and complement alignment at the switch gates
     edges, skews = [], []
     for s in stages:
         for p in paths:
-            for x in ("SN", "PH", "PL"):
+            for x in ("SN", "PH", "PL", "EQ"):
+                if x == "EQ" and s == "M1":
+                    continue
                 tr, cp = v(f"{x}_{s}_{p}"), v(f"{x}B_{s}_{p}")
                 for sig, rising in ((tr, True), (tr, False), (cp, True), (cp, False)):
                     lo = crossings(t, sig, 0.1 * vdd, rising)
@@ -153,8 +165,11 @@ def main():
         for p in paths:
             pairs += [(f"SN_{s}_{p}", f"PH_{s}_{p}"), (f"SN_{s}_{p}", f"PL_{s}_{p}"),
                       (f"PH_{s}_{p}", f"PL_{s}_{p}")]
+            if s != "M1":
+                pairs += [(f"SN_{s}_{p}", f"EQ_{s}_{p}")]
             if i > 0:
                 r = stages[i - 1]
+                pairs += [(f"SN_{r}_{p}", f"EQ_{s}_{p}")]
                 pairs += [(f"SN_{r}_{p}", f"PH_{s}_{p}"), (f"SN_{r}_{p}", f"PL_{s}_{p}"),
                           (f"SN_{r}_{p}", f"SN_{s}_{p}")]
     pairs.append(("SN_7_A", "SN_7_B"))

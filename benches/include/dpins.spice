@@ -30,4 +30,14 @@ Bdp7 dp_a7 0 V = dplevel(time, 7)
 .model dp_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 .model dp_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 Adp_in [dp_a0 dp_a1 dp_a2 dp_a3 dp_a4 dp_a5 dp_a6 dp_a7] [dp_d0 dp_d1 dp_d2 dp_d3 dp_d4 dp_d5 dp_d6 dp_d7] dp_in
-Adp_out [dp_d0 dp_d1 dp_d2 dp_d3 dp_d4 dp_d5 dp_d6 dp_d7] [D0 D1 D2 D3 D4 D5 D6 D7] dp_out
+Adp_out [dp_d0 dp_d1 dp_d2 dp_d3 dp_d4 dp_d5 dp_d6 dp_d7] [dp_s0 dp_s1 dp_s2 dp_s3 dp_s4 dp_s5 dp_s6 dp_s7] dp_out
+
+* 50 ohm source impedance of each D pin
+Rdp0 dp_s0 D0 50
+Rdp1 dp_s1 D1 50
+Rdp2 dp_s2 D2 50
+Rdp3 dp_s3 D3 50
+Rdp4 dp_s4 D4 50
+Rdp5 dp_s5 D5 50
+Rdp6 dp_s6 D6 50
+Rdp7 dp_s7 D7 50

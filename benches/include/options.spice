@@ -7,7 +7,8 @@
 *   0.015 LSB of the gear/1e-4 run (standard deviation 0.005 LSB), DNL 0.054 against 0.052 LSB, INL 0.033
 *   against 0.030 LSB. Gear with reltol 1e-3 was slower (443 s) and further off (0.030 LSB).
 * The decks' .tran use a 200 ps step (the ceiling), the static bench a 1 ns ceiling.
-.option method=trap reltol=1e-3
+* KLU: 5-9% faster on the whole DAC (40-word sfdr runs at tt, 2026-12-22); .noise decks must not use it.
+.option method=trap reltol=1e-3 klu
 * rshunt: 1e10 ohm from every node to ground. The DC operating point of the many femtoampere nodes at
 * -40 C failed at ss_cold: the timing group's bench needed 1e12; the whole DAC with the deskew register's
 * flip-flops on transistors (sfdr) still failed gmin, source stepping and the transient operating point

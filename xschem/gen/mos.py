@@ -66,6 +66,11 @@ class Cell:
              self._dev("n", y, a, m, wn), self._dev("n", m, b, "VSS", wn)]
         self._group(f"NAND2 {y} = not({a}.{b})  (N {fmt(wn)} in series, P {fmt(wp)})", why, i)
 
+    def mcap(self, a, w, l, why):
+        """NMOS gate capacitor from a to VSS (source, drain and bulk on VSS)."""
+        i = [self._dev("n", "VSS", a, "VSS", w, l)]
+        self._group(f"MOS capacitor {a}  (N {fmt(w)}/{fmt(l)})", why, i)
+
     def aoi22(self, a1, a2, b1, b2, y, wn, wp, wnk, wpk, why):
         """y = not(a1.a2 + b1.b2), for a line that rises on b1 falling and falls on a1 rising.
         NMOS: stack a1 (next to y) - a2 drives the fall (wn each); stack b1 - b2 only holds y low (wnk).

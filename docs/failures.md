@@ -212,3 +212,19 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   and Q1, Q2 never rising: the clock generator's divide-by-two does not toggle at 400 MHz at that corner.
   ss_cold: not analysed yet.
 - Fix: none yet (a stretch row; on the pending list).
+
+## Eq pulse and the last stage's precharge
+- Symptom: the first stage buffers with eq gave EQ pulses of 0.42-0.73 ns and eq-to-precharge gaps of
+  150-330 ps, so stage 7's precharge, which has only one quarter, kept 0.62 ns at ss_cold (timing_phases,
+  timing_pc7). The eq delay's input inverter was small against the rppd, so gate delays set most of the
+  pulse, and a chain of three inverters plus a three-input NAND set the gap.
+- Fix: the precharge enable is NOR(qdb, not bit), one gate after the end of eq, and the fork keeps its
+  two-input NAND on the phase line, so the precharge still ends with the line. Stage 7 has a shorter eq
+  delay (1.3 kohm against 2.4 kohm). Eq leaves 0.4-1.3% of the P-N difference (budget 10%).
+
+## Stage 7's pcL at ss_hot
+- Symptom: with eq, stage 7's precharge after eq settled to 2.5e-4 at ss_hot (msb_pc, budget 1e-4), on
+  the pcL side (N side from the eq level to VRB).
+- Cause: one 3 um pcL gate (0.40 kohm at ss_hot, 0.15 ns with the unit) in a window of 1.14 ns.
+- Fix: pcL is two 3 um gates in every unit, as pcH, so every top keeps the same devices; residue
+  57-81 ppm at the four corners. The stage buffers' precharge forks were widened for 12 um of switches.
