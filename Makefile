@@ -17,7 +17,7 @@ LEAVES := tgate tgate_h unit unit_7 clkgen stagebuf stagebuf_m1 stagebuf_7 refbu
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist logic sim test pytest signoff blocks plots clean
+.PHONY: all netlist logic layout sim test pytest signoff blocks plots clean
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -45,6 +45,21 @@ build/logic/deskew.spice: build/logic/deskew.v python/v2spice.py
 build/rtl/deskew_cosim.vvp: rtl/jujcap_deskew.sv tb/deskew_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s deskew_cosim tb/deskew_cosim.sv rtl/jujcap_deskew.sv
+
+# The drawn array: Magic runs the script in build/layout and writes jj_array.gds there. The picture
+# in docs/plots is remade on request (make docs/plots/layout_jj_array.png).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/jj_array.gds
+
+build/layout/jj_array.gds: layout/jj_array.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/jj_array.tcl < /dev/null > jj_array.log 2>&1
+	@! grep -q "^Error" build/layout/jj_array.log || { cat build/layout/jj_array.log; exit 1; }
+	@grep -q "Magic DRC count 0$$" build/layout/jj_array.log || { grep "DRC count" build/layout/jj_array.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+docs/plots/layout_jj_array.png: build/layout/jj_array.gds layout/png.py
+	$${PYTHON_EXE:-python3} layout/png.py $< $@
 
 pytest: logic
 	$(PYTHON) -m pytest -q tests

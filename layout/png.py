@@ -1,0 +1,28 @@
+# jj_array layout picture
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+width = int(os.environ.get("PNG_WIDTH", "1600"))
+window = os.environ.get("PNG_WINDOW")
+
+# Load the layout with the kit's layer colours
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+
+# Frame the whole cell, or a window given in um as x1,y1,x2,y2
+if window:
+    box = db.DBox(*(float(v) for v in window.split(",")))
+else:
+    box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+height = round(width * box.height() / box.width())
+view.save_image_with_options(png, width, height, 0, 1, 0, box, False)
+print(f"png: wrote {png} ({width} x {height})")
