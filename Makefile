@@ -1,6 +1,6 @@
 # Jujcap: 8-bit 250 MS/s differential switched-capacitor pipeline DAC, IHP SG13G2.
 #   make sim    the whole DAC at the typical corner: SFDR, power and full scale
-#   make test   what CI runs: netlists, logic, pytest, signoff run on all corners, the pending list
+#   make test   what CI runs: netlists, logic, layout, pytest, signoff run of the array and of the DAC, the pending list
 #   make blocks the review findings' block benches at every corner (signoff sim, one bench at a time)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -65,15 +65,17 @@ pytest: logic
 	$(PYTHON) -m pytest -q tests
 
 # The whole DAC at typical (schematic netlists until the array is drawn).
-sim: netlist logic
+sim: netlist logic layout
 	signoff sim $(CONFIG) sfdr --corner tt --at fclk=2.5e8
 	signoff sim $(CONFIG) swing --corner tt
 
-signoff: netlist logic
+signoff: netlist logic layout
+	signoff run signoff/array.toml
 	signoff run $(CONFIG)
 
-test: netlist logic pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+test: netlist logic layout pytest
+	@status=0; signoff run signoff/array.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "---- time of each simulation (review R9) ----"; $(PYTHON) python/bench_times.py build/signoff/jujcap || true; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
 

@@ -4,7 +4,7 @@
 # and column c holds stage (c-1)/2 - 1, path A for odd c and B for even c. The P row lies above the
 # centre line and the N row is its mirror image below it.
 
-set pitch 16.0
+set pitch 19.0
 set columns 20
 
 # Place lines and devices in a column (x from its left edge)
@@ -16,12 +16,13 @@ set x_pmos_end 10.8
 set x_share_nmos_end 5.1
 set x_share_pmos 9.3
 set x_ntap 14.4
-set x_vrt 4.2
-set x_previous 5.6
+set x_vrt 6.2
+set x_previous 3.92
+set x_previous_far 10.48
 set x_top 7.0
 set x_next 8.4
-set x_vrb 9.8
-set x_jumper 8.4
+set x_vrb 7.75
+set x_jumper 9.2
 set lines_n {SN PH PL EQ}
 set lines_p {EQB PLB PHB SNB}
 set x_lines_n {1.05 1.6 2.15 2.7}
@@ -30,6 +31,9 @@ set x_lines_p {12.0 12.55 13.1 13.65}
 # Place the P row (y from the centre line outwards)
 set y_pc 1.6
 set y_share 4.51
+set y_span 6.3
+set y_band 6.0
+set y_band_end 9.4
 set y_tie 0.9
 set y_well 6.35
 set y_ahead 7.0
@@ -84,8 +88,9 @@ proc label_on {layer x1 y1 x2 y2 name port} {
 # Draw one diffusion strip of a row, contacts and gates alternating from y0 outwards.
 # A contact is a net name (metal1 stripe across NMOS and PMOS), a gate is {nmos-line pmos-line}
 # where a line is an x to jog to on metal2, or "tie" for a metal1 stub to the well taps.
+# Spans, where given, list for each contact its own {layer x1 x2} pieces in place of the full stripe.
 # Returns the y centre of each contact stripe.
-proc strip {side x0 y0 items nmos_range pmos_range} {
+proc strip {side x0 y0 items nmos_range pmos_range {spans {}}} {
     global x_ptap x_ntap
     lassign $nmos_range n1 n2
     lassign $pmos_range p1 p2
@@ -104,8 +109,17 @@ proc strip {side x0 y0 items nmos_range pmos_range} {
     rrect $side ndiff $n1 $y0 $n2 $ytop
     rrect $side pdiff $p1 $y0 $p2 $ytop
     set y [expr {$y0 + 0.07}]
+    set contact 0
     foreach item $items {
-        if {[llength $item] == 1} {
+        if {[llength $item] == 1 && [llength [lindex $spans $contact]] > 0} {
+            foreach piece [lindex $spans $contact] {
+                lassign $piece layer xa xb
+                rrect $side $layer $xa $y $xb [expr {$y + 0.16}]
+            }
+            incr contact
+            set y [expr {$y + 0.16 + 0.11}]
+        } elseif {[llength $item] == 1} {
+            incr contact
             rrect $side ndc [expr {$n1 + 0.07}] $y [expr {$n2 - 0.07}] [expr {$y + 0.16}]
             rrect $side pdc [expr {$p1 + 0.07}] $y [expr {$p2 - 0.07}] [expr {$y + 0.16}]
             rrect $side metal1 [expr {$n1 + 0.02}] $y [expr {$p2 - 0.02}] [expr {$y + 0.16}]
@@ -191,10 +205,33 @@ for {set c 0} {$c < $columns} {incr c} {
     foreach names [list $lines_n $lines_p] xs [list $x_lines_n $x_lines_p] {
         foreach name $names xl $xs {
             set line($name) [expr {$x + $xl}]
-            rect metal3 [expr {$x + $xl - 0.15}] [expr {-$y_edge}] [expr {$x + $xl + 0.15}] $y_mim_top
+            set x1 [expr {$x + $xl - 0.15}]
+            set x2 [expr {$x + $xl + 0.15}]
+            rect metal3 $x1 [expr {-$y_edge}] $x2 [expr {-$y_band_end + 0.15}]
+            rect metal3 $x1 [expr {-$y_band - 0.15}] $x2 [expr {$y_band + 0.15}]
+            rect metal3 $x1 [expr {$y_band_end - 0.15}] $x2 $y_mim_top
+            foreach side {1 -1} {
+                rrect $side metal2 $x1 [expr {$y_band - 0.15}] $x2 [expr {$y_band_end + 0.15}]
+                foreach y [list $y_band $y_band_end] {
+                    rrect $side via2 [expr {$x + $xl - 0.1}] [expr {$y - 0.1}] [expr {$x + $xl + 0.1}] [expr {$y + 0.1}]
+                }
+            }
             if {$port($name) ne ""} {
                 label_on metal3 [expr {$x + $xl - 0.15}] [expr {-$y_edge}] [expr {$x + $xl + 0.15}] [expr {-$y_edge + 0.3}] $port($name) 1
             }
+        }
+    }
+
+    # Drop the lines to Metal2 under the share tracks and cover them with VSS on Metal3, which also
+    # screens the share risers from the lines beside them. The tracks of one path cross the lines of
+    # the other path here.
+    foreach side {1 -1} {
+        foreach {xa xb xs} {3.1 3.4 0.7 11.2 11.5 14.1} {
+            rrect $side metal3 [expr {$x + $xa}] 4.3 [expr {$x + $xb}] [expr {$y_band_end - 0.36}]
+            rrect $side metal3 [expr {$x + min($xa, $xs)}] [expr {$y_band + 0.36}] [expr {$x + max($xb, $xs)}] [expr {$y_band_end - 0.36}]
+        }
+        foreach xv {2.0 12.8} {
+            rrect $side via3 [expr {$x + $xv - 0.1}] [expr {$y_shield - 0.1}] [expr {$x + $xv + 0.1}] [expr {$y_shield + 0.1}]
         }
     }
 
@@ -253,7 +290,17 @@ for {set c 0} {$c < $columns} {incr c} {
         set first [list $line(SN) $line(SNB)]
         set second $first
         if {$c >= $columns - 2} { set second {tie tie} }
-        set share [strip $side $x $y_share [list L $first R $second L] $nmos_share $pmos_share]
+
+        # Contact each side of the pair on its own half of the finger, so that no stripe of the left
+        # unit runs beside one of the right unit: the right unit's stripe joins the inner halves, and the
+        # left unit's outer halves meet on a Metal1 span above the strip.
+        lassign $nmos_share n1 n2
+        lassign $pmos_share p1 p2
+        set outer [list [list ndc [expr {$n1 + 0.07}] [expr {$n1 + 0.57}]] [list metal1 [expr {$n1 + 0.02}] [expr {$n1 + 0.62}]] \
+                       [list pdc [expr {$p2 - 0.57}] [expr {$p2 - 0.07}]] [list metal1 [expr {$p2 - 0.62}] [expr {$p2 - 0.02}]]]
+        set inner [list [list ndc [expr {$n2 - 0.57}] [expr {$n2 - 0.07}]] [list pdc [expr {$p1 + 0.07}] [expr {$p1 + 0.57}]] \
+                       [list metal1 [expr {$n2 - 0.62}] [expr {$p1 + 0.62}]]]
+        set share [strip $side $x $y_share [list L $first R $second L] $nmos_share $pmos_share [list $outer $inner $outer]]
         lassign $share y_left1 y_right y_left2
 
         # Place the MIM and bring its top plate down on TopMetal1 and one Metal3 wire to the eq switch
@@ -264,6 +311,16 @@ for {set c 0} {$c < $columns} {incr c} {
             box values [fmt [expr {$x + 0.4}]]um [fmt [expr {-$y_mim_top}]]um [fmt [expr {$x + 0.4}]]um [fmt [expr {-$y_mim_top}]]um
         }
         getcell $mim_cell
+
+        # Shield this plate from the next column's with a TopMetal1 strip on the joined bottom plates (VSS)
+        if {$c < $columns - 1} {
+            set x_shield [expr {$x + (16.0 + $pitch) / 2.0}]
+            rrect $side metal5 [expr {$x + 15.6}] $y_mim [expr {$x + $pitch + 0.4}] $y_mim_top
+            rrect $side metal6 [expr {$x_shield - 0.82}] [expr {$y_mim + 0.4}] [expr {$x_shield + 0.82}] [expr {$y_mim_top - 0.4}]
+            foreach y [list [expr {$y_mim + 2.0}] [expr {$y_mim + 7.6}] [expr {$y_mim_top - 2.0}]] {
+                rrect $side via5 [expr {$x_shield - 0.31}] [expr {$y - 0.31}] [expr {$x_shield + 0.31}] [expr {$y + 0.31}]
+            }
+        }
         rrect $side metal6 [expr {$xt - 0.9}] [expr {$y_stack - 0.63}] [expr {$xt + 0.9}] [expr {$y_mim + 1.3}]
         rrect $side metal5 [expr {$xt - 0.31}] [expr {$y_stack - 0.31}] [expr {$xt + 0.31}] [expr {$y_stack + 0.31}]
         rrect $side via5 [expr {$xt - 0.31}] [expr {$y_stack - 0.31}] [expr {$xt + 0.31}] [expr {$y_stack + 0.31}]
@@ -319,6 +376,24 @@ for {set c 0} {$c < $columns} {incr c} {
             rrect $side via3 [expr {$xl - 0.1}] [expr {$yh - 0.1}] [expr {$xl + 0.1}] [expr {$yh + 0.1}]
             rrect $side metal4 [expr {$xl - 0.15}] [expr {$yh - 0.15}] [expr {$xl + 0.15}] [expr {$yh + 0.15}]
         }
+        # Join the left unit's NMOS and PMOS halves on the span
+        set xf [expr {$x + $x_previous_far}]
+        foreach xv [list [expr {$x + $x_previous}] $xf] {
+            rrect $side metal1 [expr {$xv - 0.15}] [expr {$y_left1 - 0.08}] [expr {$xv + 0.15}] [expr {$y_span + 0.15}]
+        }
+        rrect $side metal1 [expr {$x + $x_previous - 0.15}] [expr {$y_span - 0.15}] [expr {$xf + 0.15}] [expr {$y_span + 0.15}]
+
+        # Cover the left unit's Metal1 span and the right unit's stripe with VSS on Metal2 where the
+        # risers of this column's own top and of the right unit cross them
+        rrect $side metal2 [expr {$x + 3.1}] [expr {$y_span - 0.25}] [expr {$x + 9.0}] [expr {$y_span + 0.25}]
+        rrect $side metal2 [expr {$x + 6.6}] [expr {$y_right - 0.3}] [expr {$x + 7.4}] [expr {$y_span}]
+        rrect $side via2 [expr {$x + 3.15}] [expr {$y_span - 0.1}] [expr {$x + 3.35}] [expr {$y_span + 0.1}]
+
+        # Screen the right unit's stripe from the span above and from this top's stripe below with VSS Metal1
+        rrect $side metal1 [expr {$x + 4.42}] [expr {$y_left2 - 0.13}] [expr {$x + 9.98}] [expr {$y_left2 + 0.13}]
+        rrect $side metal1 [expr {$x + 6.85}] [expr {$y_left2 - 0.15}] [expr {$x + 7.15}] [expr {$y_left2 + 0.15}]
+        rrect $side via1 [expr {$x + 6.9}] [expr {$y_left2 - 0.1}] [expr {$x + 7.1}] [expr {$y_left2 + 0.1}]
+        rrect $side metal1 [expr {$x + $x_ptap}] [expr {$y_share - 0.37}] [expr {$x + 10.78}] [expr {$y_share - 0.19}]
         if {$c == 0} {
             rrect $side metal4 [expr {$x_left + 0.5}] [expr {$y_ahead - 0.15}] [expr {$x + $x_previous + 0.15}] [expr {$y_ahead + 0.15}]
         }

@@ -14,6 +14,7 @@ def main(out):
     if not spec.is_dir():
         sys.exit(f"bench_times: no {spec}")
     totals = defaultdict(float)
+    longest = (0.0, "")
     for cmd in sorted(spec.glob("*/*/run.log.cmd")):
         log = cmd.with_name("run.log")
         if not log.exists():
@@ -21,9 +22,11 @@ def main(out):
             continue
         seconds = log.stat().st_mtime - cmd.stat().st_mtime
         totals[cmd.parent.parent.name] += seconds
+        longest = max(longest, (seconds, f"{cmd.parent.parent.name} {cmd.parent.name}"))
         print(f"{cmd.parent.parent.name:16s} {cmd.parent.name:40s} {seconds / 60:7.1f} min")
     for bench, seconds in sorted(totals.items(), key=lambda kv: -kv[1]):
         print(f"total {bench:16s} {seconds / 60:8.1f} min of one core")
+    print(f"all runs {sum(totals.values()) / 60:.1f} core-minutes; longest run {longest[0] / 60:.1f} min ({longest[1]})")
 
 
 if __name__ == "__main__":

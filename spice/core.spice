@@ -45,149 +45,4 @@ Xarray VRT VRB AOUTP AOUTN
 + VDDC VSS jj_array
 Xanalog VREFT VREFB IBIAS AOUTP AOUTN OUTP OUTN VRT VRB VDDC VSS jj_analog
 
-* wire estimates until the array is drawn: drive lines 15 fF, references 70 fF, outputs 10 fF
-CwVRT VRT VSS 70f
-CwVRB VRB VSS 70f
-CwAOUTP AOUTP VSS 10f
-CwAOUTN AOUTN VSS 10f
-CwSN_M1_A SN_M1_A VSS 15f
-CwSNB_M1_A SNB_M1_A VSS 15f
-CwPH_M1_A PH_M1_A VSS 15f
-CwPHB_M1_A PHB_M1_A VSS 15f
-CwPL_M1_A PL_M1_A VSS 15f
-CwPLB_M1_A PLB_M1_A VSS 15f
-CwSN_M1_B SN_M1_B VSS 15f
-CwSNB_M1_B SNB_M1_B VSS 15f
-CwPH_M1_B PH_M1_B VSS 15f
-CwPHB_M1_B PHB_M1_B VSS 15f
-CwPL_M1_B PL_M1_B VSS 15f
-CwPLB_M1_B PLB_M1_B VSS 15f
-CwSN_0_A SN_0_A VSS 15f
-CwSNB_0_A SNB_0_A VSS 15f
-CwPH_0_A PH_0_A VSS 15f
-CwPHB_0_A PHB_0_A VSS 15f
-CwPL_0_A PL_0_A VSS 15f
-CwPLB_0_A PLB_0_A VSS 15f
-CwEQ_0_A EQ_0_A VSS 15f
-CwEQB_0_A EQB_0_A VSS 15f
-CwSN_0_B SN_0_B VSS 15f
-CwSNB_0_B SNB_0_B VSS 15f
-CwPH_0_B PH_0_B VSS 15f
-CwPHB_0_B PHB_0_B VSS 15f
-CwPL_0_B PL_0_B VSS 15f
-CwPLB_0_B PLB_0_B VSS 15f
-CwEQ_0_B EQ_0_B VSS 15f
-CwEQB_0_B EQB_0_B VSS 15f
-CwSN_1_A SN_1_A VSS 15f
-CwSNB_1_A SNB_1_A VSS 15f
-CwPH_1_A PH_1_A VSS 15f
-CwPHB_1_A PHB_1_A VSS 15f
-CwPL_1_A PL_1_A VSS 15f
-CwPLB_1_A PLB_1_A VSS 15f
-CwEQ_1_A EQ_1_A VSS 15f
-CwEQB_1_A EQB_1_A VSS 15f
-CwSN_1_B SN_1_B VSS 15f
-CwSNB_1_B SNB_1_B VSS 15f
-CwPH_1_B PH_1_B VSS 15f
-CwPHB_1_B PHB_1_B VSS 15f
-CwPL_1_B PL_1_B VSS 15f
-CwPLB_1_B PLB_1_B VSS 15f
-CwEQ_1_B EQ_1_B VSS 15f
-CwEQB_1_B EQB_1_B VSS 15f
-CwSN_2_A SN_2_A VSS 15f
-CwSNB_2_A SNB_2_A VSS 15f
-CwPH_2_A PH_2_A VSS 15f
-CwPHB_2_A PHB_2_A VSS 15f
-CwPL_2_A PL_2_A VSS 15f
-CwPLB_2_A PLB_2_A VSS 15f
-CwEQ_2_A EQ_2_A VSS 15f
-CwEQB_2_A EQB_2_A VSS 15f
-CwSN_2_B SN_2_B VSS 15f
-CwSNB_2_B SNB_2_B VSS 15f
-CwPH_2_B PH_2_B VSS 15f
-CwPHB_2_B PHB_2_B VSS 15f
-CwPL_2_B PL_2_B VSS 15f
-CwPLB_2_B PLB_2_B VSS 15f
-CwEQ_2_B EQ_2_B VSS 15f
-CwEQB_2_B EQB_2_B VSS 15f
-CwSN_3_A SN_3_A VSS 15f
-CwSNB_3_A SNB_3_A VSS 15f
-CwPH_3_A PH_3_A VSS 15f
-CwPHB_3_A PHB_3_A VSS 15f
-CwPL_3_A PL_3_A VSS 15f
-CwPLB_3_A PLB_3_A VSS 15f
-CwEQ_3_A EQ_3_A VSS 15f
-CwEQB_3_A EQB_3_A VSS 15f
-CwSN_3_B SN_3_B VSS 15f
-CwSNB_3_B SNB_3_B VSS 15f
-CwPH_3_B PH_3_B VSS 15f
-CwPHB_3_B PHB_3_B VSS 15f
-CwPL_3_B PL_3_B VSS 15f
-CwPLB_3_B PLB_3_B VSS 15f
-CwEQ_3_B EQ_3_B VSS 15f
-CwEQB_3_B EQB_3_B VSS 15f
-CwSN_4_A SN_4_A VSS 15f
-CwSNB_4_A SNB_4_A VSS 15f
-CwPH_4_A PH_4_A VSS 15f
-CwPHB_4_A PHB_4_A VSS 15f
-CwPL_4_A PL_4_A VSS 15f
-CwPLB_4_A PLB_4_A VSS 15f
-CwEQ_4_A EQ_4_A VSS 15f
-CwEQB_4_A EQB_4_A VSS 15f
-CwSN_4_B SN_4_B VSS 15f
-CwSNB_4_B SNB_4_B VSS 15f
-CwPH_4_B PH_4_B VSS 15f
-CwPHB_4_B PHB_4_B VSS 15f
-CwPL_4_B PL_4_B VSS 15f
-CwPLB_4_B PLB_4_B VSS 15f
-CwEQ_4_B EQ_4_B VSS 15f
-CwEQB_4_B EQB_4_B VSS 15f
-CwSN_5_A SN_5_A VSS 15f
-CwSNB_5_A SNB_5_A VSS 15f
-CwPH_5_A PH_5_A VSS 15f
-CwPHB_5_A PHB_5_A VSS 15f
-CwPL_5_A PL_5_A VSS 15f
-CwPLB_5_A PLB_5_A VSS 15f
-CwEQ_5_A EQ_5_A VSS 15f
-CwEQB_5_A EQB_5_A VSS 15f
-CwSN_5_B SN_5_B VSS 15f
-CwSNB_5_B SNB_5_B VSS 15f
-CwPH_5_B PH_5_B VSS 15f
-CwPHB_5_B PHB_5_B VSS 15f
-CwPL_5_B PL_5_B VSS 15f
-CwPLB_5_B PLB_5_B VSS 15f
-CwEQ_5_B EQ_5_B VSS 15f
-CwEQB_5_B EQB_5_B VSS 15f
-CwSN_6_A SN_6_A VSS 15f
-CwSNB_6_A SNB_6_A VSS 15f
-CwPH_6_A PH_6_A VSS 15f
-CwPHB_6_A PHB_6_A VSS 15f
-CwPL_6_A PL_6_A VSS 15f
-CwPLB_6_A PLB_6_A VSS 15f
-CwEQ_6_A EQ_6_A VSS 15f
-CwEQB_6_A EQB_6_A VSS 15f
-CwSN_6_B SN_6_B VSS 15f
-CwSNB_6_B SNB_6_B VSS 15f
-CwPH_6_B PH_6_B VSS 15f
-CwPHB_6_B PHB_6_B VSS 15f
-CwPL_6_B PL_6_B VSS 15f
-CwPLB_6_B PLB_6_B VSS 15f
-CwEQ_6_B EQ_6_B VSS 15f
-CwEQB_6_B EQB_6_B VSS 15f
-CwSN_7_A SN_7_A VSS 15f
-CwSNB_7_A SNB_7_A VSS 15f
-CwPH_7_A PH_7_A VSS 15f
-CwPHB_7_A PHB_7_A VSS 15f
-CwPL_7_A PL_7_A VSS 15f
-CwPLB_7_A PLB_7_A VSS 15f
-CwEQ_7_A EQ_7_A VSS 15f
-CwEQB_7_A EQB_7_A VSS 15f
-CwSN_7_B SN_7_B VSS 15f
-CwSNB_7_B SNB_7_B VSS 15f
-CwPH_7_B PH_7_B VSS 15f
-CwPHB_7_B PHB_7_B VSS 15f
-CwPL_7_B PL_7_B VSS 15f
-CwPLB_7_B PLB_7_B VSS 15f
-CwEQ_7_B EQ_7_B VSS 15f
-CwEQB_7_B EQB_7_B VSS 15f
 .ends jj_core

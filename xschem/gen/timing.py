@@ -31,7 +31,7 @@ S = dict(
     latinv=(0.8, 1.6),       # parity complement inverters
     keep=(0.5, 0.13),        # half keeper on Bn (w, l)
     qline=(2.5, 16.0, 0.3),  # Q line NOR: N of phi, P each in series, N of the parity (holder)
-    hline=(7.0, 16.0, 0.3, 0.3),  # H line AOI22: N in series (wide, so H ends with its quarter), P in series, holder N, holder P
+    hline=(6.0, 16.0, 0.3, 0.3),  # H line AOI22: N in series (wide, so H ends with its quarter), P in series, holder N, holder P
     cd1=(2.0, 4.0), cd2=(8.0, 16.0),   # CKD chain
     # stagebuf, per path. Fork (QS or QP line -> true and complement drive): input inverter, TG delay,
     # true driver, complement pre-driver and driver; "s" = SN fork, "p" = QP fork (scaled by kpc for stage 7)

@@ -1,0 +1,47 @@
+* Jujcap reference levels with codes held
+.param tck = {1/fclk}
+.param t0 = {3*tck}
+.param tsu = 0.6n th = 0.6n
+.param nslow = 0
+.csparam tck = {tck}
+.csparam t0 = {3/fclk}
+
+* 0x00 for 30 words while the references settle, then 0x55, 0xAA, 0xFF and 0x00 again, 14 words each
+.func word(n) {85*u(n - 29.5)*(floor((n - 30)/14) + 1)*u(71.5 - n)}
+.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=0.3n
+
+.include benches/include/dac_rtl.spice
+.include benches/include/dpins.spice
+.include benches/include/pins.spice
+.include benches/include/clock.spice
+.include benches/include/options.spice
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
+
+.tran 200p {t0 + 87*tck}
+.control
+save v(xdut.xcore.vrt) v(xdut.xcore.vrb)
+run
+let dv = v(xdut.xcore.vrt) - v(xdut.xcore.vrb)
+
+* VRT - VRB over the last four periods of each hold, once every stage carries the held code
+let k = 0
+let lo = 1e3
+let hi = -1e3
+while k < 5
+  let ta = t0 + (14*k + 26)*tck
+  let tb = ta + 4*tck
+  meas tran dvk avg dv from=$&ta to=$&tb
+  let dvk_mv = 1e3*dvk
+  echo "dv_hold$&k = $&dvk_mv"
+  if dvk_mv < lo
+    let lo = dvk_mv
+  end
+  if dvk_mv > hi
+    let hi = dvk_mv
+  end
+  let k = k + 1
+end
+let spread = hi - lo
+echo "dv_spread_mv = $&spread"
+.endc
+.end

@@ -228,3 +228,50 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Cause: one 3 um pcL gate (0.40 kohm at ss_hot, 0.15 ns with the unit) in a window of 1.14 ns.
 - Fix: pcL is two 3 um gates in every unit, as pcH, so every top keeps the same devices; residue
   57-81 ppm at the four corners. The stage buffers' precharge forks were widened for 12 um of switches.
+
+## VRB shunt in triode
+- Symptom: the VRB buffer's NMOS shunt had Vds - Vdsat of -0.016 to -0.083 V at every corner.
+- Cause: no NMOS of the kit's models has a Vdsat below about 0.15 V at 125 C, whatever its size, and the
+  shunt sits at Vds = 0.10 V.
+- Fix: the regulating device is a PMOS pull-up from VDD and the sink an rppd resistor.
+
+## Reference offsets up to -12.7 mV
+- Symptom: VRT 6-13 mV below its pin at tt, ss_hot and ff_hot.
+- Cause: the follower and its replica ran at different Vds (the level shift was fixed at 0.22 V while VRT
+  and VRB are 0.17 V apart), and drain-induced threshold shift is 30-60 mV/V even at L 2-4 um. A first
+  PMOS-shunt version without cascodes still gave +-10 mV.
+- Fix: follower and replica are cascoded from one bias, so both drains sit at the same level; offsets are
+  now -3.7 to +3.2 mV.
+
+## Follower loop without compensation
+- Symptom: the stability bench read 39-613 % overshoot on the first PMOS-shunt buffer.
+- Cause: the high impedance at the shunt's gate and the 60 pF decap make a two-pole loop.
+- Fix: 4 kohm in series with 10 pF at that node; 0.03-0.15 % now. The uncompensated buffer is kept as
+  the planted fault tests/faults/refbuf_ring.patch.
+
+## Bias currents outside 10 %
+- Symptom: driver tail 0.876x at ss_cold, 1.113x at ff_hot; VRT replica 0.88x at the ss corners.
+- Cause: the tail (L 0.5 um) ran at Vsd 0.14 V against its diode's 0.6 V; the NMOS mirrors at L 1 um
+  read high where their outputs sit 0.7 V above the diode.
+- Fix: tail L 1 um, mirrors L 8 um; all ratios now 0.93-1.09.
+
+## Top-to-top coupling in the drawn array
+- Symptom: on the extracted array the share ratio is 0.63-0.78 % off one half (budget 100 ppm) and the
+  static DNL 2.3-2.6 LSB at tt (0.044 LSB on the schematic), though every top's own capacitance is equal
+  within 0.011 fF.
+- Cause: each top couples about 1.5 fF to each neighbouring column's top and to the next stage's top of
+  its path, mostly in the share-switch strip (Metal1 stripes 7 um long, 0.35 um apart). A top that floats
+  follows its neighbours' precharge steps. With those couplings moved to ground the DNL fell to 0.46 LSB.
+- Fix: a 19 um column pitch, grounded TopMetal1 strips between the plates, each side of the share switch
+  contacted on its own half of the finger, grounded Metal1 to Metal3 shields in the switch strip and the
+  drive lines under a grounded cover where the share tracks cross them. The coupling fell to 0.11 fF per
+  neighbour and the share error to 515-852 ppm. The rest comes from riser and track crossings inside a
+  column, and from about 160 ppm on the schematic itself (open).
+
+## Slow settling of the references
+- Symptom: VRT - VRB still moved 0.4-0.7 mV between 120 and 330 ns after power-up with codes held
+  (ss_cold, ff_hot), and the settle bench's fast half drifted by 0.3 LSB over 20 periods after the rate
+  doubled (0.54 LSB at tt against 0.5).
+- Cause: the compensated follower loop settles slowly against the 60 pF decap; the code-dependent part
+  after settling is at most 0.015 mV.
+- Fix: none yet (settle pending).

@@ -1,7 +1,8 @@
 # Design review table
 
-One row per finding of the plan's design review (Design review of the plan, findings R1-R9) and per case (S1-S4)
-of the second review of the plan (cases 1-4): the bench or run that shows it, its figure, and whether it is met.
+One row per finding of the plan's design review (Design review of the plan, findings R1-R9 and, after the first
+cut, R10-R16) and per case (S1-S4) of the second review of the plan (cases 1-4): the bench or run that shows it,
+its figure, and whether it is met.
 All figures are on the schematic netlists (no layout yet), from `signoff sim` runs of 2026-12-21 and
 2026-12-22 unless a row names another run; "CI" means the `signoff run` named in the README's results
 table (build/signoff/jujcap/spec/values.csv of that run).
@@ -10,7 +11,7 @@ table (build/signoff/jujcap/spec/values.csv of that run).
 |---|---|---|---|---|
 | R1 | DNL sensitivity at 127/128 is -496 e | benches/blocks/share_ratio.sp (a - 1/2 of every stage pair, both weights, P and N); benches/static.sp with mismatch off at tt and ss_cold, DNL at 63/64, 127/128, 191/192 | largest a-1/2 over pairs (0,1)..(6,7): 91 ppm tt, 90 ss_cold, 78 ss_hot, 196 ppm ff_hot (budget 100); pair (-1,0) 111-345 ppm (weighs bit 0 only, at most 0.0007 LSB). Static, mismatch off: DNL 127/128 0.052 (tt), 0.048 (ss_cold), 0.125 (ff_hot) LSB; 63/64 and 191/192 within 0.03 LSB. CI, 8 mismatch samples a corner: DNL at most 0.40 LSB, INL 0.27 LSB (ff_hot) | open: share ratio misses at ff_hot and for pair (-1,0) (rows array_share_ratio, array_share_ratio_m1 pending) |
 | R2 | Stage 7's one-quarter precharge did not settle | benches/blocks/msb_pc.sp at all corners (ss with worst-case caps); static at ss_cold with stage 7's precharge 1 ns longer | residue 28.5 ppm tt, 0.06 ss_cold, 6.5 ss_hot, 12.4 ppm ff_hot (budget 100 ppm = 0.05 LSB); stretched static: DNL 127/128 0.046 against 0.048 LSB | met |
-| R3 | Reference levels followed the follower's Vgs | benches/blocks/refbuf_tran.sp at all corners: VRT, VRB against the pins, Vds - Vdsat, recovery at the end of each precharge for 0x00, 0x55, 0xAA, 0xFF with an array-like load | VRT - pin: -6.0 (tt), -4.6, -11.6, -12.7 mV (budget +-5); VRB - pin 1.4-5.7 mV; error at the end of precharge 0.24-0.88 LSB (budget 0.25); VRT-VRB spread 0.16-0.45 mV (budget 0.17); VRB shunt in triode at every corner | open (rows refbuf_* pending; the same recovery sets the settle error of R5 and the latency spread at ss_hot); the whole-DAC check with codes held at ss_cold and ff_hot is not built yet (pending) |
+| R3 | Reference levels followed the follower's Vgs | benches/blocks/refbuf_tran.sp at all corners (redesigned buffer: PMOS shunt, cascoded follower and replica); benches/review/held_codes.sp (signoff/review.toml), whole DAC on the schematic at ss_cold and ff_hot, 0x00 for 30 words, then 0x55, 0xAA, 0xFF and 0x00 for 14 words each, VRT - VRB over the last four periods of each hold (runs build/w/lead/held_*, 2026-12-22) | offsets -3.7 to +3.2 mV (budget +-5), every device saturated (least margin 0.016 V); held codes: spread 0.68 mV (ss_cold) and 0.42 mV (ff_hot) against 0.17 mV, but monotonic in time: the 0xFF hold and the final 0x00 hold differ by 0.015 and 0.001 mV, so the spread is the references still settling 120-330 ns after power-up, not the code | met for the code; the slow settling is open (settle pending) |
 | R4 | Driver headroom against Cout | benches/blocks/driver_hd.sp at all corners, 2 pF per side and 1 kohm across, full-scale 60.5 MHz | least tail Vsd 0.147 V (ss_cold) (rule 0.12): met; HD3 -48.3 tt, -48.3 ss_cold, -48.4 ss_hot, -45.8 dBc ff_hot (budget -55): missed; HD2 below -109 dBc; Cin 78.6-84.3 fF (budget 80); gain 0.81-0.93 | open: HD3 and Cin (rows driver_hd3, driver_cin pending) |
 | R5 | The settle bench would have measured the recursion | benches/settle.sp: one transient, the same 38 words first at fclk/2 and then at fclk, array output at the end of stage 7's phase, word against word | CI: settle.error_lsb 1.06 (tt), 1.20 (ss_cold), 1.37 (ss_hot), 0.76 LSB (ff_hot). A copy with ideal references gave 0.13 LSB at tt (2026-12-22): the error is the reference buffers' recovery, not the array's settling | open (row settle pending, with R3); the check with only stage 7's phases stretched is not built yet (pending) |
 | R6 | One sample a period could not see A/B skew | benches/sfdr.sp takes each point as the mean over one period from the hand-over; tests/test_posts.py plants a 100 ps path-B delay in behavioural waveforms and sees the image rise above -40 dBc | timing_phases: OUT A/B skew 2.9 (tt), 7.8 (ss_cold), 9.0 (ss_hot), 1.8 ps (ff_hot) in CI (budget 10 ps); the sfdr bench with 20 ps added to path B's drive (a patch on a copy) is not built yet (pending) | measurement met; planted transistor-level case open |
@@ -21,3 +22,10 @@ table (build/signoff/jujcap/spec/values.csv of that run).
 | S2 | Setup and hold of D are promised against CLK but the flow knows only CKD | benches/include/dpins.spice drives every D pin valid only from tsu before to th after each rising CLK edge at the pin (complement outside), tsu = th = 0.6 ns, in every whole-DAC bench; CLK to CKD measured 97 ps (ff_hot) to 193 ps (ss_hot) by timing_phases (runs of 2026-12-22) | the flow (and its setup and hold at CKD) is not built yet; the pin-level figures will be the flow's plus these delays | partly built: the benches drive D at the pin window; the flow's figures are pending |
 | S3 | The sfdr bench was not told to use the extracted array | benches/sfdr.sp instantiates the top with the array listed as cells of signoff/jujcap.toml; once the array's layout key is given, signoff simulates its extracted netlist in every bench | the array is not drawn yet: every figure is on the schematic (pending: drawn array) | not built yet (listed) |
 | S4 | A bit that arrives one word late passes the latency row | benches/latency.sp pulses every bit alone for one word on a base of 0, once on each path, and steps full scale both ways on both paths; the post-script takes each event's own lag; tests/test_posts.py plants bit 0, 3 and 7 one word late | planted late bits give spread_cycles 1 or more. CI: no event unseen at any corner (latency_events_seen 0); every event at lag 6 but the first one-LSB pulse at ss_hot (R8) | fixed |
+| R10 | The precharge load depended on the code | Eq in every stage buffer (EQ = the first part of QP, an rppd delay), eq switches in the array; benches/blocks/refbuf_tran.sp with the ideal array load and eq, codes 0x00, 0x55, 0xAA, 0xFF, at all corners (runs build/w/analog/rt_*, 2026-12-22) | code-dependent part of VRT - VRB at the end of every precharge 0.054-0.081 LSB (budget 0.1); error at the end of precharge 0.03-0.07 LSB (was 0.24-0.88). Whole DAC at tt (build/w/lead, 2026-12-22): settle 0.54 LSB (was 1.06), latency spread 0 | met on the block bench; settle and latency at four corners: see the README's table |
+| R11 | Eq takes part of stage 7's only precharge quarter | benches/blocks/msb_pc.sp: stage 7's own stage buffer drives a unit pair with eq in the least quarter (1.78 ns), residue against a quarter 1 ns longer, all corners with worst-case rppd and caps at ss; row timing_pc7 on jj_timing | residue 22 (tt), 69 (ss_cold), 81 (ss_hot), 57 ppm (ff_hot), budget 100, after pcL was doubled in every unit (251 ppm at ss_hot with one pcL gate) and stage 7 got a shorter eq; window 1.14-1.46 ns; eq residual 0.4-1.3 % (budget 10 %) | met |
+| R12 | Odd and even stages see different reference levels; the two-rate settle read a rate-dependent gain as settling | refbuf_tran: VRT - VRB at the end of each of the four quarters (dv_quarter_lsb); benches/settle.sp reads each half in its own scale (held 0x00 and 0xFF of that half); tests/test_posts.py plants a 0.5 % lower full scale at fclk | quarter spread 0.83-1.02 LSB against 0.05: 5, 3, 5, 3 precharges start per quarter on a 60 pF decap whose buffer is slow against a quarter; the planted gain reads below 0.05 LSB | open for the quarter spread (pending); the settle reading is built |
+| R13 | A step bench under a switching load measured the ripple | benches/stability.sp: both buffers with the ideal array load and eq, run twice with and without a 2 mV step at each pin, overshoot on the difference; tests/faults/refbuf_ring.patch cuts the compensation capacitor | overshoot 0.03-0.15 % at the four corners, ripple 1.3-1.6 mV printed apart; the planted ringing copy reads 39-613 % and is a fault of the sign-off | met |
+| R14 | The CI budget did not close | CI's log (python/bench_times.py prints every run, the total core-minutes and the longest run); the static ramp at two words per code read through the fitted recursion; the register on transistors only in the tt sfdr run; KLU | see the README's bench times: the run of this change is over 300 core-minutes and its tt sfdr run over 30 minutes | open (pending) |
+| R15 | The eq wires of the two paths differed with four rows | layout/jj_array.tcl: P above N mirrored about the eq line, A and B of a stage side by side; benches/blocks/array_share.sp on the extracted array (signoff/array.toml) | top capacitance equal within 0.011 fF over all 36 tops, A against B within 0.008 fF; but neighbouring tops couple about 1.5 fF, so the extracted share ratio is 0.63-0.78 % off one half (budget 100 ppm) | open: top-to-top coupling (pending) |
+| R16 | The reset claims did not hold | comes with the deskew register's reset in the logic issue | - | not built yet (pending) |
