@@ -12,6 +12,7 @@
 * The deskew register is on transistors in the run that gives the power row (typical supply, 250 MS/s)
 * and runs as RTL in d_cosim elsewhere, which halves the run time.
 .param gates = {(vdd > 1.19) * (vdd < 1.21) * (fclk < 3e8)}
+.csparam gates = {(vdd > 1.19) * (vdd < 1.21) * (fclk < 3e8)}
 .if (gates > 0.5)
 .include build/logic/deskew.spice
 .include spice/array.spice

@@ -88,7 +88,17 @@ the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everyt
 pending list, `signoff/pending`, which CI prints at the end: the rows not met yet, with their best figure
 and reason, and the parts of the specification not built yet.
 
-Tools used from the machine: ngspice 45 (with d_cosim and Icarus's libvvp), xschem, Yosys with
+The capacitor array is the drawn block: `make layout` runs layout/jj_array.tcl in Magic and writes
+build/layout/jj_array.gds. `signoff run signoff/array.toml` holds the drawn array to DRC, LVS and its own
+rows, and `make test` runs it before the DAC's configuration. Every bench that instantiates `jj_array`
+simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics
+with the wire-load estimates of the floorplan.
+
+The design review's recorded runs live outside CI in signoff/review.toml (for example
+`signoff sim signoff/review.toml held_codes --corner ss_cold --at fclk=2.5e8`), and the path-B skew check
+is benches/review/path_b_skew.patch, applied to a copy of the project before an sfdr run at tt.
+
+Tools used from the machine: ngspice 45 (with d_cosim and Icarus's libvvp), xschem, Magic, Yosys with
 read_slang, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (pinned in requirements.txt;
 .ci/run installs them in .venv), and the IHP SG13G2 kit under $PDK_ROOT.
 
@@ -96,11 +106,12 @@ read_slang, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (pin
 
 | Folder | What |
 |---|---|
-| xschem/ | leaf cells as xschem schematics and symbols (netlisted by make into build/xschem/) |
+| xschem/ | leaf cells as xschem schematics and symbols (netlisted by make into build/xschem/); xschem/gen/ still writes the timing cells |
+| layout/ | jj_array.tcl, the array's Magic script, and png.py for its picture |
 | spice/ | the levels above the leaves, hand-written: array, timing, analog, core, top (`jujcap_dac`) |
 | rtl/, tb/ | the deskew register (SystemVerilog) and its bench; tb/run_rtl.sh is the `rtl` bench |
 | flow/ | Yosys scripts (mapping to sg13g2_stdcell, gate-level flattening for the bench) |
-| benches/ | ngspice decks of the locked rows; benches/blocks/ the review findings' block benches |
+| benches/ | ngspice decks of the locked rows; benches/blocks/ the block benches; benches/review/ the review's recorded runs |
 | python/ | measurements (measure.py) and the benches' post-scripts; leafnet.py and v2spice.py for netlists |
 | tests/ | pytest: measurements on planted cases, post-scripts on behavioural waveforms, configuration |
 | signoff/ | the sign-off configuration, the locked limits (a copy; not edited here) and the pending list |
