@@ -16,7 +16,7 @@ from pathlib import Path
 
 LIMITS = "signoff/jujcap.limits.toml"
 CONFIG = "signoff/jujcap.toml"
-OWN = ("static_monotonic", "latency_events_seen")
+OWN = ("static_monotonic", "static_sfdr_mismatch", "latency_events_seen")
 
 
 def rows():
@@ -26,7 +26,11 @@ def rows():
 
 
 def benches():
-    return {b["name"] for b in tomllib.loads(Path(CONFIG).read_text()).get("bench", [])}
+    config = tomllib.loads(Path(CONFIG).read_text())
+    names = {b["name"] for b in config.get("bench", [])}
+    for part in config.get("include", []):
+        names |= {b["name"] for b in tomllib.loads(Path(part).read_text()).get("bench", [])}
+    return names
 
 
 def margin(row, value):

@@ -9,13 +9,10 @@
 * The decks' .tran use a 200 ps step (the ceiling), the static bench a 1 ns ceiling.
 * KLU: 5-9% faster on the whole DAC (40-word sfdr runs at tt, 2026-12-22); .noise decks must not use it.
 .option method=trap reltol=1e-3 klu
-* rshunt: 1e10 ohm from every node to ground. The DC operating point of the many femtoampere nodes at
-* -40 C failed at ss_cold: the timing group's bench needed 1e12; the whole DAC with the deskew register's
-* flip-flops on transistors (sfdr) still failed gmin, source stepping and the transient operating point
-* with 1e12 and 1e11. With 1e10 gmin and source stepping still fail at ss_cold in the whole-DAC benches,
-* and ngspice's transient operating point succeeds (CI run of 2026-12-22; signoff notes it): latches may
-* start unresolved, so every whole-DAC bench runs at least 12 clock periods before its first measured one.
-* What it costs: 27 pA from a unit's top at 0.27 V, 0.2 uV on 296 fF in a 2 ns quarter; 1 uV on the 80 fF
-* output node in a period (an LSB is 0.66 mV); about 0.1 V of droop in a quarter on a stage buffer's
-* dynamic latch node at 1.2 V (the gate it drives switches at about 0.6 V).
-.option rshunt=1e10
+* rshunt: 3e9 ohm from every node to ground. With eq delays in the stage buffers and the second reference
+* buffers, no operating point of the whole DAC converged at ss_cold with 1e10 (gmin and source stepping and the
+* transient operating point all failed, CI run of 2026-12-22); 3e9 converged. What it costs: 0.6 uV on a unit
+* top in a quarter, 3 uV on the 80 fF output node in a period (an LSB is 0.66 mV); the stage buffers' dynamic
+* latch nodes kept every bit at ss_cold with it (timing_phases with 3e9: bit_errors 0, every timing figure
+* unchanged).
+.option rshunt=3e9

@@ -1,12 +1,13 @@
-# Jujcap datasheet (first cut, schematic)
+# Jujcap datasheet (second cut: drawn array, schematic elsewhere)
 
 8-bit, 250 MS/s differential switched-capacitor pipeline DAC, IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd),
 one supply of 1.08-1.32 V, -40 to 125 C. Transmit DAC of an industrial and automotive sensor link.
 
-**Status of the figures.** Every figure here is a transistor-level simulation of the *schematic* netlists
-(no layout is drawn yet, so nothing is extracted) unless it says otherwise; no figure comes from a model.
-Each table names the run that made it. The specification asks for DNL, INL and SFDR after extraction: those
-rows are not signed off until the array is drawn (signoff/pending).
+**Status of the figures.** Every figure here is a transistor-level simulation. The capacitor array is drawn
+(layout/jj_array.tcl) and every bench that contains it simulates its extracted netlist (capacitance only);
+the clock generator, stage buffers, reference buffers, bias and driver are simulated from their schematics
+with wire-load estimates. The results table marks each row "extracted" or "schematic" and names its run. No
+figure comes from a model yet.
 
 ## Pins
 
@@ -97,17 +98,16 @@ Full-scale swing (swing bench): 275 mVpp at tt (-0.75 dB), 289 mVpp at ss_cold, 
 mVpp at ff_hot. Static (array alone, 8 mismatch samples a corner): largest DNL 0.40 LSB and INL 0.27 LSB,
 both at ff_hot; least step between codes in any pairing of paths 0.75 LSB.
 
-## Known limitations of this first cut
+## Known limitations
 
-- Not yet met (each is a row of the pending list with its best figure): full-scale swing at ss_hot and
-  ff_hot; the last stage's settling error at 250 MS/s, traced to the reference buffers' recovery (an
-  experiment with ideal references gave a settling error of 0.13 LSB at tt); the latency spread at ss_hot,
-  where the same recovery is the suspected carrier; the reference buffers' offsets and recovery, the driver's HD3 (about -48 dBc alone) and input
-  capacitance, three bias currents at the slow and fast corners, and the array's output-switch residue.
-- The 400 MS/s stretch: met at tt and ff_hot, 21.9 dBc at ss_cold, and no conversion at ss_hot, where the
-  clock generator's divide-by-two stops at 400 MHz.
-- Not built yet: the drawn array (so no extracted figure), the real-number model, and the deskew
-  register's flow (so its setup and hold at the CLK pin are not published beyond the window above).
+- Not yet met (each is a row of the pending list with its best figure): DNL on the extracted array (the
+  unit tops still couple about 0.11 fF to their neighbours, so the share ratio is 515-852 ppm off one half);
+  the last stage's settling error, from the reference buffers' slow settling after a load step; the
+  reference level's spread between odd and even quarters; the driver's HD3 and input capacitance; the
+  array's output-switch residue.
+- The 400 MS/s stretch row gates nothing; see the results table.
+- Not built yet: the real-number model, the deskew register's reset and its flow (so its setup and hold at
+  the CLK pin are not published beyond the window above).
 
 ## Blocks
 
@@ -115,11 +115,11 @@ both at ff_hot; least step between codes in any pairing of paths 0.75 LSB.
 |---|---|---|
 | deskew | SystemVerilog (rtl/), 29 rising/falling-edge registers in sg13g2_stdcell | 35 cells |
 | clkgen | input inverter, cross-coupled NOR non-overlap pair with rppd RC, parity latches, four quarter phases Q0-Q3 and four bridged phases H0-H3, CKD | 91 MOS, 2 rppd |
-| stagebuf (x7), stagebuf_7, stagebuf_m1 | per path a bit latch, NAND input gates, phase splitters and drivers for SN, PH, PL and complements | 82 / 86 / 44 MOS |
-| array | stages -1..7, paths A/B, sides P/N: 36 units of 296 fF cap_cmim with their transmission gates | 36 units |
-| refbuf (x2) | NMOS flipped-voltage follower lifted by a replica, 60 pF decap | 10 MOS, 1 rppd, 2 cap_cmim |
-| driver | degenerated PMOS pair 64/0.13 um, tails 2 x 1.25 mA, rppd loads 240 ohm | 5 MOS, 3 rppd |
-| bias | NMOS mirrors from the 50 uA pin current | 4 MOS, 1 cap_cmim |
+| stagebuf (x7), stagebuf_7, stagebuf_m1 | per path a bit latch, an rppd delay that ends the eq pulse, NAND and NOR input gates, phase splitters and drivers for SN, EQ, PH, PL and complements | 136 / 140 / 44 MOS, 2 / 2 / 0 rppd |
+| array (drawn) | stages -1..7, paths A/B, sides P/N: 36 units of 296 fF cap_cmim with their transmission gates (pcH and pcL two 3 um gates each), 16 eq gates and 2 off ones at stage -1, a dummy column at each end | 384 x 64.4 um |
+| refbuf (x2) | NMOS follower with a cascoded replica that sets its level, PMOS shunt, rppd sink, compensation 4 kohm and 10 pF, 60 pF decap | 13 MOS, 4 rppd, 4 cap_cmim |
+| driver | degenerated PMOS pair 64/0.13 um, tails 2 x 1.25 mA at L 1 um, rppd loads 253 ohm | 5 MOS, 3 rppd |
+| bias | NMOS mirrors at L 8 um from the 50 uA pin current | 4 MOS, 1 cap_cmim |
 
 ## Plots
 
@@ -129,3 +129,5 @@ table; schematic netlists.
 ![Output spectrum at tt, 250 MS/s, tone at bin 31 of 128](plots/sfdr_tt.png)
 
 ![DNL in the four pairings of paths A and B, and INL of each path, tt, mismatch sample 1](plots/static_tt.png)
+
+![The drawn capacitor array jj_array, 384 x 64.4 um (make layout; layout/png.py)](plots/layout_jj_array.png)

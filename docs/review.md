@@ -14,7 +14,7 @@ table (build/signoff/jujcap/spec/values.csv of that run).
 | R3 | Reference levels followed the follower's Vgs | benches/blocks/refbuf_tran.sp at all corners (redesigned buffer: PMOS shunt, cascoded follower and replica); benches/review/held_codes.sp (signoff/review.toml), whole DAC on the schematic at ss_cold and ff_hot, 0x00 for 30 words, then 0x55, 0xAA, 0xFF and 0x00 for 14 words each, VRT - VRB over the last four periods of each hold (runs build/w/lead/held_*, 2026-12-22) | offsets -3.7 to +3.2 mV (budget +-5), every device saturated (least margin 0.016 V); held codes: spread 0.68 mV (ss_cold) and 0.42 mV (ff_hot) against 0.17 mV, but monotonic in time: the 0xFF hold and the final 0x00 hold differ by 0.015 and 0.001 mV, so the spread is the references still settling 120-330 ns after power-up, not the code | met for the code; the slow settling is open (settle pending) |
 | R4 | Driver headroom against Cout | benches/blocks/driver_hd.sp at all corners, 2 pF per side and 1 kohm across, full-scale 60.5 MHz | least tail Vsd 0.147 V (ss_cold) (rule 0.12): met; HD3 -48.3 tt, -48.3 ss_cold, -48.4 ss_hot, -45.8 dBc ff_hot (budget -55): missed; HD2 below -109 dBc; Cin 78.6-84.3 fF (budget 80); gain 0.81-0.93 | open: HD3 and Cin (rows driver_hd3, driver_cin pending) |
 | R5 | The settle bench would have measured the recursion | benches/settle.sp: one transient, the same 38 words first at fclk/2 and then at fclk, array output at the end of stage 7's phase, word against word | CI: settle.error_lsb 1.06 (tt), 1.20 (ss_cold), 1.37 (ss_hot), 0.76 LSB (ff_hot). A copy with ideal references gave 0.13 LSB at tt (2026-12-22): the error is the reference buffers' recovery, not the array's settling | open (row settle pending, with R3); the check with only stage 7's phases stretched is not built yet (pending) |
-| R6 | One sample a period could not see A/B skew | benches/sfdr.sp takes each point as the mean over one period from the hand-over; tests/test_posts.py plants a 100 ps path-B delay in behavioural waveforms and sees the image rise above -40 dBc | timing_phases: OUT A/B skew 2.9 (tt), 7.8 (ss_cold), 9.0 (ss_hot), 1.8 ps (ff_hot) in CI (budget 10 ps); the sfdr bench with 20 ps added to path B's drive (a patch on a copy) is not built yet (pending) | measurement met; planted transistor-level case open |
+| R6 | One sample a period could not see A/B skew | benches/sfdr.sp takes each point as the mean over one period from the hand-over; tests/test_posts.py plants a 100 ps path-B delay in behavioural waveforms; benches/review/path_b_skew.patch on a copy (1.2 kohm in series with stage 7's path-B output-switch drive), sfdr at tt on the schematic with the register on transistors, paired with an unpatched copy (runs /tmp/r6base and /tmp/r6skew of 2026-12-22, 58 minutes each on a loaded machine) | image at fs/2 - fin -64.9 dBc unpatched, -61.9 dBc patched; by 0.69 d/T that is about 5 ps added, not the 20 ps meant (the drive line's load is smaller than the 25 fF assumed), so the bench sees a few picoseconds of skew; the 20 ps case (about -49 dBc expected) is still to run. Unpatched: SFDR 55.3 dBc, HD3 -55.3 dBc, circuit distortion 54.4 dBc, recursion a 0.676, power 6.17 mW | measurement met; the 20 ps case open (pending) |
 | R7 | The PMOS cancels no channel charge | benches/blocks/sw_residue.sp, V stepped 0.10-0.27 V, all corners | share switch: 0.15-48 ppm/V (budget 200 ppm/V), kink 1.5 uV at ff_hot: met. Output switch: 3223-4170 ppm/V, kink up to 28 uV: missed; its linear part acts as a gain of the output recursion (about +0.1%), not a per-stage gain | open for the output switch (row array_out_slope pending) |
 | R8 | Latency by threshold crossing is ambiguous | benches/latency.sp: lag of the peak of the code/output-step cross-correlation, then each event's own lag, judged by its output step less the step two periods before (same two paths) | CI: latency_cycles 6 at every corner; spread_cycles 0 at tt, ss_cold and ff_hot, 1 at ss_hot, where the first one-LSB pulse shows 0.58 LSB one period early (a reference kick, R3); tests/test_posts.py: a fixed-latency behavioural DAC gives 0 (also with a path offset that drifts), one bit a word late gives 1 or more | open at ss_hot (row latency pending) |
 | R9 | CI time was not budgeted | CI's log: the time of each simulation (python/bench_times.py) and of the whole run | CI of commit 49d0653 on a clean clone: 74 minutes on 8 cores. Minutes of one core: sfdr 244 (35-37 a run at 250 MS/s, 22-30 at 400), static 117 (3.5-3.8 a sample), latency 55, settle 47 (11-13 a corner with both rates in one transient and the register in d_cosim; 27 with the register on transistors), swing 18, block benches 11 | met (budget 90 minutes) |
