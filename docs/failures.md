@@ -275,3 +275,19 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Cause: the compensated follower loop settles slowly against the 60 pF decap; the code-dependent part
   after settling is at most 0.015 mV.
 - Fix: none yet (settle pending).
+
+## Every whole-DAC run void at ss_cold
+- Symptom: in the CI run of this change every whole-DAC bench at ss_cold stopped before its transient: gmin
+  stepping, source stepping and the transient operating point failed ("singular matrix" at an eq delay
+  node, then "timestep too small" in the clock generator).
+- Cause: not isolated. The eq delays (an rppd into a MOS capacitor in each stage buffer) and the second
+  reference buffers are new; the 1e10 ohm node shunts that carried the first cut's operating point no
+  longer did.
+- Fix: rshunt 3e9 ohm in the whole-DAC benches; the operating point of the swing deck converged with it
+  at ss_cold, and the timing bench kept every bit with it.
+
+## sfdr runs void by a control-block echo
+- Symptom: both review runs of the sfdr bench finished their transient and wrote their waveform, but
+  signoff voided them: "&gates: no such variable".
+- Cause: the register switch was a netlist parameter only, and the control block echoed it.
+- Fix: the same expression is also a control parameter (.csparam).
