@@ -76,9 +76,11 @@ Two commands do everything on a machine with the tools below:
     make sim     # the whole DAC at the typical corner: prints SFDR, power and full-scale swing
     make test    # what CI runs (.ci/run): netlists, logic, pytest, then signoff run on all four corners
 
-`make sim` takes about 45 minutes (the sfdr run at 250 MS/s, 37 minutes at tt, is the long one); `make test`
-about 75 minutes on 8 cores (74 in the CI run of 2026-12-22; its log ends with the time of each
-simulation and the pending list). Two more
+`make sim` takes about an hour (the sfdr run at 250 MS/s with the register on transistors took 58 minutes
+at tt on a loaded machine); `make test` takes well over two hours on 8 cores since eq and the drawn array
+(the CI run of this change had not finished after 90 minutes; see the pending row ci_budget). Its log ends
+with the time of each simulation, the total core-minutes, the longest run and the pending list. The results
+table above is still the first cut's. Two more
 targets serve the docs: `make blocks BLOCK_BENCHES="share_ratio driver_hd"` runs block benches at every
 corner, and `make plots` draws the plots below from the last `make test` (needs matplotlib,
 requirements-docs.txt).
