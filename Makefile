@@ -9,6 +9,8 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 PYTHON ?= python3
 CONFIG := signoff/jujcap.toml
+# One simulation a core: more run side by side stretch every run's time and none ends sooner.
+CORES ?= $(shell nproc)
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB_TYP := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
@@ -70,12 +72,12 @@ sim: netlist logic layout
 	signoff sim $(CONFIG) swing --corner tt
 
 signoff: netlist logic layout
-	signoff run signoff/array.toml
-	signoff run $(CONFIG)
+	signoff run -j $(CORES) signoff/array.toml
+	signoff run -j $(CORES) $(CONFIG)
 
 test: netlist logic layout pytest
-	@status=0; signoff run signoff/array.toml || status=$$?; \
-	signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run -j $(CORES) signoff/array.toml || status=$$?; \
+	signoff run -j $(CORES) $(CONFIG) || status=$$?; \
 	echo "---- time of each simulation (review R9) ----"; $(PYTHON) python/bench_times.py build/signoff/jujcap || true; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
 
