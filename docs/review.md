@@ -22,7 +22,7 @@ table (build/signoff/jujcap/spec/values.csv of that run).
 | S2 | Setup and hold of D are promised against CLK but the flow knows only CKD | benches/include/dpins.spice drives every D pin valid only from tsu before to th after each rising CLK edge at the pin (complement outside), tsu = th = 0.6 ns, in every whole-DAC bench; CLK to CKD measured 97 ps (ff_hot) to 193 ps (ss_hot) by timing_phases (runs of 2026-12-22) | the flow (and its setup and hold at CKD) is not built yet; the pin-level figures will be the flow's plus these delays | partly built: the benches drive D at the pin window; the flow's figures are pending |
 | S3 | The sfdr bench was not told to use the extracted array | benches/sfdr.sp instantiates the top with the array listed as cells of signoff/jujcap.toml; once the array's layout key is given, signoff simulates its extracted netlist in every bench | the array is not drawn yet: every figure is on the schematic (pending: drawn array) | not built yet (listed) |
 | S4 | A bit that arrives one word late passes the latency row | benches/latency.sp pulses every bit alone for one word on a base of 0, once on each path, and steps full scale both ways on both paths; the post-script takes each event's own lag; tests/test_posts.py plants bit 0, 3 and 7 one word late | planted late bits give spread_cycles 1 or more. CI: no event unseen at any corner (latency_events_seen 0); every event at lag 6 but the first one-LSB pulse at ss_hot (R8) | fixed |
-| R10 | The precharge load depended on the code | Eq in every stage buffer (EQ = the first part of QP, an rppd delay), eq switches in the array; benches/blocks/refbuf_tran.sp with the ideal array load and eq, codes 0x00, 0x55, 0xAA, 0xFF, at all corners (runs build/w/analog/rt_*, 2026-12-22) | code-dependent part of VRT - VRB at the end of every precharge 0.054-0.081 LSB (budget 0.1); error at the end of precharge 0.03-0.07 LSB (was 0.24-0.88). Whole DAC at tt (build/w/lead, 2026-12-22): settle 0.54 LSB (was 1.06), latency spread 0. Unfinished clean-clone CI run of commit 558f760's parent (extracted array): settle 1.82 LSB at ss_hot, 0.75 LSB at ff_hot; sfdr 51.95 dBc at ss_hot and 51.88 dBc at ff_hot; ss_cold void (operating point, fixed after the run) | met on the block bench; settle open (pending): the references' slow settling after a load step |
+| R10 | The precharge load depended on the code | Eq in every stage buffer (EQ = the first part of QP, an rppd delay), eq switches in the array; benches/blocks/refbuf_tran.sp with the ideal array load and eq, codes 0x00, 0x55, 0xAA, 0xFF, at all corners (runs build/w/analog/rt_*, 2026-12-22) | code-dependent part of VRT - VRB at the end of every precharge 0.054-0.081 LSB (budget 0.1); error at the end of precharge 0.03-0.07 LSB (was 0.24-0.88). Whole DAC at tt (build/w/lead, 2026-12-22): settle 0.54 LSB (was 1.06), latency spread 0. Clean-clone CI run of commit add095f, not finished in the session (extracted array): settle 1.82 LSB at ss_hot, 0.75 LSB at ff_hot; sfdr 51.95 dBc at ss_hot and 51.88 dBc at ff_hot; ss_cold void (operating point, fixed after the run) | met on the block bench; settle open (pending): the references' slow settling after a load step |
 | R11 | Eq takes part of stage 7's only precharge quarter | benches/blocks/msb_pc.sp: stage 7's own stage buffer drives a unit pair with eq in the least quarter (1.78 ns), residue against a quarter 1 ns longer, all corners with worst-case rppd and caps at ss; row timing_pc7 on jj_timing | residue 22 (tt), 69 (ss_cold), 81 (ss_hot), 57 ppm (ff_hot), budget 100, after pcL was doubled in every unit (251 ppm at ss_hot with one pcL gate) and stage 7 got a shorter eq; window 1.14-1.46 ns; eq residual 0.4-1.3 % (budget 10 %) | met |
 | R12 | Odd and even stages see different reference levels; the two-rate settle read a rate-dependent gain as settling | refbuf_tran: VRT - VRB at the end of each of the four quarters (dv_quarter_lsb); benches/settle.sp reads each half in its own scale (held 0x00 and 0xFF of that half); tests/test_posts.py plants a 0.5 % lower full scale at fclk | quarter spread 0.83-1.02 LSB against 0.05: 5, 3, 5, 3 precharges start per quarter on a 60 pF decap whose buffer is slow against a quarter; the planted gain reads below 0.05 LSB | open for the quarter spread (pending); the settle reading is built |
 | R13 | A step bench under a switching load measured the ripple | benches/stability.sp: both buffers with the ideal array load and eq, run twice with and without a 2 mV step at each pin, overshoot on the difference; tests/faults/refbuf_ring.patch cuts the compensation capacitor | overshoot 0.03-0.15 % at the four corners, ripple 1.3-1.6 mV printed apart; the planted ringing copy reads 39-613 % and is a fault of the sign-off | met |
