@@ -10,7 +10,7 @@
 .func word(n) {floor(127.5 + 127.5 * sin(2 * pi * 31 * n / 128) + 0.5)}
 
 * The deskew register is on transistors in the run that gives the power row (typical supply, 250 MS/s)
-* and runs as RTL in d_cosim elsewhere, which halves the run time.
+* and runs as RTL in d_cosim elsewhere, to shorten the other runs.
 .param gates = {(vdd > 1.19) * (vdd < 1.21) * (fclk < 3e8)}
 .csparam gates = {(vdd > 1.19) * (vdd < 1.21) * (fclk < 3e8)}
 .if (gates > 0.5)

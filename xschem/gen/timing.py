@@ -45,7 +45,7 @@ S = dict(
     eqdb=(1.5, 3.0),         # qdb: into the EQ fork's NAND and both precharge enables
     eqg=(0.7, 2.8),          # precharge enable NORs (qd.bit, qd.nb), into their forks' NANDs
     eqr=(0.5, 4.5),          # eq delay rppd (w, l): about 2.4 kohm
-    eqr7=(0.5, 2.5),         # stage 7: about 1.3 kohm, a shorter eq, so its one precharge quarter keeps 1.25 ns
+    eqr7=(0.5, 2.5),         # stage 7: about 1.3 kohm, a shorter eq, so its one precharge quarter keeps 1.14 ns at ss
     eqc=(2.0, 1.5),          # eq delay MOS capacitor (w, l): about 40 fF with the next gate
     ql=(12.3, 17.6),         # stage 7: QL input inverter, as much gate as the QP input's two NANDs
     tie=0.5,                 # stage -1 PH/PHB ties
@@ -85,8 +85,8 @@ NOTES = {
         "Bit latch: clocked inverter D -> nb, open while QS is high (clocks QS and the SN fork's a), dynamic",
         "while closed (through QP), with a half keeper (NMOS gated by bit) that holds nb low statically and",
         "makes bit = 1 the DC state of a closed latch. nb and bit are still while QP is high: no glitches.",
-        "Eq: qd is QP delayed by an inverter, an rppd into a MOS capacitor and a second inverter (about 0.25 ns",
-        "at tt; poly RC spreads less over corners than gate delays). EQ = QP.not qd, the first part of QP;",
+        "Eq: qd is QP delayed by an inverter, an rppd into a MOS capacitor and a second inverter (EQ 0.32 ns",
+        "at tt, 0.24-0.48 ns over the corners). EQ = QP.not qd, the first part of QP;",
         "its fork is 0.7x the SN fork, so EQ rises after the last stage's OUT has fallen (non-overlap).",
         "Stage 7's eq is shorter (1.3 kohm against 2.4 kohm) to leave its one precharge quarter long enough.",
         "PH and PL wait for NOR(qdb, nb) (qd.bit), one gate more than EQ's end, so EQ falls before PH or PL rises",
@@ -99,7 +99,7 @@ NOTES = {
     "stagebuf_7": [
         "Stage 7: QS = OUT (H0/H2, a whole period), QP = its one-quarter precharge (Q2/Q0), QL = latch phase",
         "(Q1/Q3). As stagebuf, with the latch clocked by QL and its complement, the PH/PL forks scaled 2x",
-        "for 18 um of precharge switches, the eq delay as in stagebuf, and SNB's pre-driver and driver 2.65x for the output switch's",
+        "for 12 um of precharge switches (the bench loads 18 um), the eq delay as in stagebuf, and SNB's pre-driver and driver 2.65x for the output switch's",
         "dummies (20.7 fF). The QL input inverter has as much gate as the two QP NANDs, so Q1/Q3 carry",
         "the load of Q0/Q2 and the four quarters stay equal.",
     ],

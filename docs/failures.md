@@ -291,3 +291,12 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   signoff voided them: "&gates: no such variable".
 - Cause: the register switch was a netlist parameter only, and the control block echoed it.
 - Fix: the same expression is also a control parameter (.csparam).
+
+## Stage buffer edges and non-overlap after the wider precharge switches
+- Symptom: with pcL doubled, timing_phases gave a 112-126 ps edge at ss_cold and ss_hot (budget 100) and
+  70-77 ps of non-overlap at ff_hot between stage -1's SN and stage 0's PH on path B (budget 80).
+- Cause: stage -1's PL used the small SN fork for 12 um of pcL, and the bridged phase H0 ended 8 ps after
+  its quarter, so stage 0's precharge ended late against the next share.
+- Fix: stage -1's PL uses the precharge fork, the precharge forks were widened for 12 um, and the H line
+  gate's NMOS went from 5 to 6 um (7 um cut the non-overlap issue but put the A/B out-edge skew at 10.9 ps
+  at ss_hot). Edges 55-95 ps, non-overlap 88 ps at ff_hot, skew 9.6 ps at ss_hot.
