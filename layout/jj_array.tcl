@@ -21,6 +21,7 @@ set x_previous 3.92
 set x_previous_far 10.48
 set x_top 7.0
 set x_next 8.4
+set x_hop 9.5
 set x_vrb 7.75
 set x_jumper 9.2
 set lines_n {SN PH PL EQ}
@@ -291,15 +292,16 @@ for {set c 0} {$c < $columns} {incr c} {
         set second $first
         if {$c >= $columns - 2} { set second {tie tie} }
 
-        # Contact each side of the pair on its own half of the finger, so that no stripe of the left
-        # unit runs beside one of the right unit: the right unit's stripe joins the inner halves, and the
-        # left unit's outer halves meet on a Metal1 span above the strip.
+        # Contact each side of the pair on its own end of the finger, so that no stripe of the left
+        # unit runs beside one of the right unit: the right unit's stripe joins the inner ends, and the
+        # left unit's outer ends meet on a Metal1 span above the strip. One contact an end keeps each
+        # stripe short where it faces the other unit's diffusion across the gate.
         lassign $nmos_share n1 n2
         lassign $pmos_share p1 p2
-        set outer [list [list ndc [expr {$n1 + 0.07}] [expr {$n1 + 0.57}]] [list metal1 [expr {$n1 + 0.02}] [expr {$n1 + 0.62}]] \
-                       [list pdc [expr {$p2 - 0.57}] [expr {$p2 - 0.07}]] [list metal1 [expr {$p2 - 0.62}] [expr {$p2 - 0.02}]]]
-        set inner [list [list ndc [expr {$n2 - 0.57}] [expr {$n2 - 0.07}]] [list pdc [expr {$p1 + 0.07}] [expr {$p1 + 0.57}]] \
-                       [list metal1 [expr {$n2 - 0.62}] [expr {$p1 + 0.62}]]]
+        set outer [list [list ndc [expr {$n1 + 0.07}] [expr {$n1 + 0.37}]] [list metal1 [expr {$n1 + 0.02}] [expr {$n1 + 0.42}]] \
+                       [list pdc [expr {$p2 - 0.37}] [expr {$p2 - 0.07}]] [list metal1 [expr {$p2 - 0.42}] [expr {$p2 - 0.02}]]]
+        set inner [list [list ndc [expr {$n2 - 0.37}] [expr {$n2 - 0.07}]] [list pdc [expr {$p1 + 0.07}] [expr {$p1 + 0.37}]] \
+                       [list metal1 [expr {$n2 - 0.42}] [expr {$p1 + 0.42}]]]
         set share [strip $side $x $y_share [list L $first R $second L] $nmos_share $pmos_share [list $outer $inner $outer]]
         lassign $share y_left1 y_right y_left2
 
@@ -352,6 +354,19 @@ for {set c 0} {$c < $columns} {incr c} {
         stack $side [expr {$x + $x_vrb}] $y_vrb_stripe 1 3
         rrect $side via3 [expr {$x + $x_vrb - 0.1}] [expr {$y_vrb + 0.9}] [expr {$x + $x_vrb + 0.1}] [expr {$y_vrb + 1.1}]
 
+        # Cap the left unit's two risers with VSS on Metal3, and the far one on Metal4 too. Magic stops
+        # a fringe to a layer only at a shape of that layer, so a ground on one layer does not screen a
+        # riser from a track on the next.
+        rrect $side metal3 [expr {$x + 3.1}] [expr {$y_shield - 0.25}] [expr {$x + 4.6}] [expr {$y_shield + 0.2}]
+        rrect $side metal3 [expr {$x + 9.6}] $y_span [expr {$x + 11.5}] [expr {$y_span + 0.3}]
+        rrect $side metal4 [expr {$x + 9.95}] [expr {$y_span - 0.05}] [expr {$x + 11.15}] [expr {$y_span + 0.3}]
+        rrect $side via3 [expr {$x + 10.9}] [expr {$y_span + 0.05}] [expr {$x + 11.1}] [expr {$y_span + 0.25}]
+
+        # Cover the track band with VSS on Metal5, clear of the top's own stack, up to the MIM
+        foreach {xa ya xb yb} {0.4 7.6 19.4 9.35  0.4 9.35 6.45 10.75  7.55 9.35 19.4 10.75  0.4 10.55 19.4 10.75} {
+            rrect $side metal5 [expr {$x + $xa}] $ya [expr {$x + $xb}] $yb
+        }
+
         # Shield the two share tracks from each other with a VSS wire tied to the tap's Metal5
         rrect $side via4 [expr {$x + $x_ptap + 0.2}] [expr {$y_shield - 0.1}] [expr {$x + $x_ptap + 0.4}] [expr {$y_shield + 0.1}]
 
@@ -360,11 +375,25 @@ for {set c 0} {$c < $columns} {incr c} {
         set x_back [expr {$c == 0 ? $x_left + 0.5 : $x - $pitch + $x_next - 0.15}]
         if {$c < $columns - 1} {
             rrect $side metal4 $x_back [expr {$y_back - 0.15}] [expr {$xt + 0.15}] [expr {$y_back + 0.15}]
-            rrect $side metal4 [expr {$xt - 0.15}] [expr {$y_ahead - 0.15}] [expr {$x + $pitch + $x_previous + 0.15}] [expr {$y_ahead + 0.15}]
+
+            # Lift the ahead track to Metal5 where it crosses the right unit's riser, over a VSS Metal4
+            # plate, and fill the gaps at the track ends with VSS Metal4
+            set xh [expr {$x + $x_hop}]
+            rrect $side metal4 [expr {$xt - 0.25}] [expr {$y_ahead - 0.15}] [expr {$xt + 0.25}] [expr {$y_ahead + 0.15}]
+            rrect $side metal5 [expr {$xt - 0.15}] [expr {$y_ahead - 0.15}] [expr {$xh + 0.15}] [expr {$y_ahead + 0.15}]
+            foreach xv [list $xt $xh] {
+                rrect $side via4 [expr {$xv - 0.1}] [expr {$y_ahead - 0.1}] [expr {$xv + 0.1}] [expr {$y_ahead + 0.1}]
+            }
+            rrect $side metal4 [expr {$xh - 0.25}] [expr {$y_ahead - 0.15}] [expr {$x + $pitch + $x_previous + 0.15}] [expr {$y_ahead + 0.15}]
+            rrect $side metal4 [expr {$x + 7.7}] [expr {$y_ahead - 1.4}] [expr {$x + 9.0}] [expr {$y_back - 0.4}]
+            rrect $side metal4 [expr {$x + 7.4}] $y_shield [expr {$x + 8.0}] [expr {$y_back + 0.15}]
             foreach y [list $y_back $y_ahead] {
                 rrect $side via3 [expr {$xt - 0.1}] [expr {$y - 0.1}] [expr {$xt + 0.1}] [expr {$y + 0.1}]
             }
         }
+
+        # End the incoming ahead track on VSS Metal4, in the last column too
+        rrect $side metal4 [expr {$x + 4.4}] [expr {$y_ahead - 0.15}] [expr {$x + 6.4}] $y_shield
 
         # Join the hosted pair, its left end to the lower track and its right end to the upper one
         foreach xs [list $x_previous $x_next] ys [list [list $y_left1 $y_left2] [list $y_right]] yh [list $y_ahead $y_back] {
@@ -376,24 +405,56 @@ for {set c 0} {$c < $columns} {incr c} {
             rrect $side via3 [expr {$xl - 0.1}] [expr {$yh - 0.1}] [expr {$xl + 0.1}] [expr {$yh + 0.1}]
             rrect $side metal4 [expr {$xl - 0.15}] [expr {$yh - 0.15}] [expr {$xl + 0.15}] [expr {$yh + 0.15}]
         }
-        # Join the left unit's NMOS and PMOS halves on the span
+        # Join the left unit's NMOS and PMOS ends on the span. The two rows of each side meet on Metal3
+        # (the NMOS side on its riser), so that no Metal1 of the left unit crosses the right unit's row.
         set xf [expr {$x + $x_previous_far}]
         foreach xv [list [expr {$x + $x_previous}] $xf] {
-            rrect $side metal1 [expr {$xv - 0.15}] [expr {$y_left1 - 0.08}] [expr {$xv + 0.15}] [expr {$y_span + 0.15}]
+            rrect $side metal1 [expr {$xv - 0.15}] [expr {$y_left2 - 0.08}] [expr {$xv + 0.15}] [expr {$y_span + 0.15}]
         }
+        foreach y [list $y_left1 $y_left2] {
+            stack $side $xf $y 1 3
+        }
+        rrect $side metal3 [expr {$xf - 0.15}] [expr {$y_left1 - 0.15}] [expr {$xf + 0.15}] [expr {$y_left2 + 0.15}]
         rrect $side metal1 [expr {$x + $x_previous - 0.15}] [expr {$y_span - 0.15}] [expr {$xf + 0.15}] [expr {$y_span + 0.15}]
 
         # Cover the left unit's Metal1 span and the right unit's stripe with VSS on Metal2 where the
         # risers of this column's own top and of the right unit cross them
-        rrect $side metal2 [expr {$x + 3.1}] [expr {$y_span - 0.25}] [expr {$x + 9.0}] [expr {$y_span + 0.25}]
-        rrect $side metal2 [expr {$x + 6.6}] [expr {$y_right - 0.3}] [expr {$x + 7.4}] [expr {$y_span}]
+        rrect $side metal2 [expr {$x + 3.1}] [expr {$y_span - 0.25}] [expr {$x + 10.8}] [expr {$y_span + 0.6}]
+        rrect $side metal2 [expr {$x + 4.45}] [expr {$y_left2 - 0.08}] [expr {$x + 9.0}] $y_span
+        rrect $side metal2 [expr {$x + 6.0}] [expr {$y_left1 - 0.15}] [expr {$x + 7.9}] $y_span
         rrect $side via2 [expr {$x + 3.15}] [expr {$y_span - 0.1}] [expr {$x + 3.35}] [expr {$y_span + 0.1}]
 
-        # Screen the right unit's stripe from the span above and from this top's stripe below with VSS Metal1
-        rrect $side metal1 [expr {$x + 4.42}] [expr {$y_left2 - 0.13}] [expr {$x + 9.98}] [expr {$y_left2 + 0.13}]
-        rrect $side metal1 [expr {$x + 6.85}] [expr {$y_left2 - 0.15}] [expr {$x + 7.15}] [expr {$y_left2 + 0.15}]
-        rrect $side via1 [expr {$x + 6.9}] [expr {$y_left2 - 0.1}] [expr {$x + 7.1}] [expr {$y_left2 + 0.1}]
+        # Screen the right unit's stripe from the left unit's rows and this top's stripe with VSS Metal1
+        foreach y [list $y_left1 $y_left2] {
+            rrect $side metal1 [expr {$x + 4.42}] [expr {$y - 0.13}] [expr {$x + 9.98}] [expr {$y + 0.13}]
+            rrect $side metal1 [expr {$x + 6.85}] [expr {$y - 0.15}] [expr {$x + 7.15}] [expr {$y + 0.15}]
+            rrect $side via1 [expr {$x + 6.9}] [expr {$y - 0.1}] [expr {$x + 7.1}] [expr {$y + 0.1}]
+        }
         rrect $side metal1 [expr {$x + $x_ptap}] [expr {$y_share - 0.37}] [expr {$x + 10.78}] [expr {$y_share - 0.19}]
+
+        # Cover the outer halves of the right unit's row with VSS pads under the left unit's Metal3,
+        # tied through Metal2 to the cover above
+        foreach xp [list $x_previous $x_previous_far] {
+            set xv [expr {$x + $xp}]
+            rrect $side metal1 [expr {$xv - 0.3}] [expr {$y_right - 0.08}] [expr {$xv + 0.3}] [expr {$y_right + 0.08}]
+            stack $side $xv $y_right 1 2
+        }
+        rrect $side metal2 [expr {$x + $x_previous - 0.25}] [expr {$y_right - 0.15}] [expr {$x + 4.75}] [expr {$y_right + 0.15}]
+        rrect $side metal2 [expr {$x + 4.45}] [expr {$y_right - 0.15}] [expr {$x + 4.75}] $y_left2
+        rrect $side metal2 [expr {$x + 8.95}] [expr {$y_right - 0.15}] [expr {$xf + 0.25}] [expr {$y_right + 0.15}]
+        rrect $side metal2 [expr {$x + 8.95}] [expr {$y_right - 0.15}] [expr {$x + 9.3}] $y_span
+        rrect $side metal3 [expr {$x + 9.0}] [expr {$y_left1 - 0.15}] [expr {$x + 9.3}] [expr {$y_shield - 0.1}]
+        rrect $side via2 [expr {$x + 9.05}] [expr {$y_right - 0.1}] [expr {$x + 9.25}] [expr {$y_right + 0.1}]
+
+        # Screen this top's last stripe from the left unit's Metal2 with VSS Metal2 on the Metal1 screen
+        foreach {xa xb} {3.5 6.5 7.5 10.9} {
+            set xv [expr {$x + ($xa + $xb) / 2.0}]
+            rrect $side metal2 [expr {$x + $xa}] [expr {$y_share - 0.46}] [expr {$x + $xb}] [expr {$y_share - 0.21}]
+            rrect $side metal2 [expr {$xv - 0.2}] [expr {$y_share - 0.46}] [expr {$xv + 0.2}] [expr {$y_share - 0.15}]
+            rrect $side metal1 [expr {$xv - 0.2}] [expr {$y_share - 0.44}] [expr {$xv + 0.2}] [expr {$y_share - 0.17}]
+            rrect $side via1 [expr {$xv - 0.1}] [expr {$y_share - 0.4}] [expr {$xv + 0.1}] [expr {$y_share - 0.2}]
+        }
+
         if {$c == 0} {
             rrect $side metal4 [expr {$x_left + 0.5}] [expr {$y_ahead - 0.15}] [expr {$x + $x_previous + 0.15}] [expr {$y_ahead + 0.15}]
         }

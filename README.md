@@ -81,7 +81,7 @@ at tt on a loaded machine); `make test` takes well over two hours on 8 cores sin
 (the CI run of this change had not finished after 90 minutes; see the pending row ci_budget). Its log ends
 with the time of each simulation, the total core-minutes, the longest run and the pending list. The results
 table above is still the first cut's. Two more
-targets serve the docs: `make blocks BLOCK_BENCHES="share_ratio driver_hd"` runs block benches at every
+targets serve the docs: `make blocks BLOCK_BENCHES="msb_pc driver_hd"` runs block benches at every
 corner, and `make plots` draws the plots below from the last `make test` (needs matplotlib,
 requirements-docs.txt).
 

@@ -256,17 +256,40 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Fix: tail L 1 um, mirrors L 8 um; all ratios now 0.93-1.09.
 
 ## Top-to-top coupling in the drawn array
-- Symptom: on the extracted array the share ratio is 0.63-0.78 % off one half (budget 100 ppm) and the
-  static DNL 2.3-2.6 LSB at tt (0.044 LSB on the schematic), though every top's own capacitance is equal
+- Symptom: on the extracted array the share ratio was 0.63-0.78 % off one half (budget 100 ppm) and the
+  static DNL 2.3-2.6 LSB at tt (0.044 LSB on the schematic), though every top's own capacitance was equal
   within 0.011 fF.
-- Cause: each top couples about 1.5 fF to each neighbouring column's top and to the next stage's top of
+- Cause: each top coupled about 1.5 fF to each neighbouring column's top and to the next stage's top of
   its path, mostly in the share-switch strip (Metal1 stripes 7 um long, 0.35 um apart). A top that floats
   follows its neighbours' precharge steps. With those couplings moved to ground the DNL fell to 0.46 LSB.
 - Fix: a 19 um column pitch, grounded TopMetal1 strips between the plates, each side of the share switch
   contacted on its own half of the finger, grounded Metal1 to Metal3 shields in the switch strip and the
   drive lines under a grounded cover where the share tracks cross them. The coupling fell to 0.11 fF per
-  neighbour and the share error to 515-852 ppm. The rest comes from riser and track crossings inside a
-  column, and from about 160 ppm on the schematic itself (open).
+  neighbour and the share error to 515-852 ppm.
+
+## Top plates still coupled through the switch strip
+- Symptom: after the first shields the share ratio of the pair (1,2) was still 572 ppm from 1/2 at tt and
+  852 ppm at ff_hot, against about 160 and 350 ppm on the schematic. Each top coupled about 0.11 fF to its
+  sharing partner and to the units in the next columns.
+- Cause: Magic counts a fringe from one layer to another across up to 8 um and stops it only at a shape on
+  the layer it reaches, so a VSS wire on one layer did not screen two tops on neighbouring layers. The
+  ahead track crossed the right unit's riser, the left unit's Metal1 crossed the right unit's share row,
+  and track ends faced each other.
+- Fix: the ahead track hops over the riser on Metal5 above a VSS Metal4 plate, the left unit's rows meet
+  on Metal3 over VSS pads, each end of the share finger has one contact, and VSS shapes on Metal1 to Metal5
+  separate the tops. The coupling fell to 0.017 fF between partners and 0.029 fF to the next column, and
+  the share error to 157 ppm at tt and 395 ppm at ff_hot (133 ss_cold, 180 ss_hot), close to the
+  schematic's own. Every top gained 5.2 fF from the shields (352 fF).
+
+## Share ratio on the schematic
+- Symptom: with no layout the share ratio is 104-161 ppm from 1/2 at tt and up to 348 ppm at ff_hot
+  (budget 100), with opposite signs on the P and N sides.
+- Cause: the tops' capacitance depends on their voltage. With half the reference span (0.1425-0.2275 V) the
+  error halves exactly (51-78 ppm at tt), so it is not a fixed capacitance difference; the MIM is linear in
+  the kit's model, which leaves the switches' junctions on each top. P and N tops sit at opposite
+  references when they receive, hence the opposite signs.
+- Fix: none yet. The static ramp counts the effect in DNL (0.044 LSB at tt with mismatch off before pcL was
+  doubled).
 
 ## Slow settling of the references
 - Symptom: VRT - VRB still moved 0.4-0.7 mV between 120 and 330 ns after power-up with codes held

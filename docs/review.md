@@ -13,8 +13,8 @@ table (build/signoff/jujcap/spec/values.csv of that run).
 | R2 | Stage 7's one-quarter precharge did not settle | benches/blocks/msb_pc.sp at all corners (ss with worst-case caps); static at ss_cold with stage 7's precharge 1 ns longer | residue 28.5 ppm tt, 0.06 ss_cold, 6.5 ss_hot, 12.4 ppm ff_hot (budget 100 ppm = 0.05 LSB); stretched static: DNL 127/128 0.046 against 0.048 LSB | met |
 | R3 | Reference levels followed the follower's Vgs | benches/blocks/refbuf_tran.sp at all corners (redesigned buffer: PMOS shunt, cascoded follower and replica); benches/review/held_codes.sp (signoff/review.toml), whole DAC on the schematic at ss_cold and ff_hot, 0x00 for 30 words, then 0x55, 0xAA, 0xFF and 0x00 for 14 words each, VRT - VRB over the last four periods of each hold (runs build/w/lead/held_*, 2026-12-22) | offsets -3.7 to +3.2 mV (budget +-5), every device saturated (least margin 0.016 V); held codes: spread 0.68 mV (ss_cold) and 0.42 mV (ff_hot) against 0.17 mV, but monotonic in time: the 0xFF hold and the final 0x00 hold differ by 0.015 and 0.001 mV, so the spread is the references still settling 120-330 ns after power-up, not the code | met for the code; the slow settling is open (settle pending) |
 | R4 | Driver headroom against Cout | benches/blocks/driver_hd.sp at all corners, 2 pF per side and 1 kohm across, full-scale 60.5 MHz | least tail Vsd 0.147 V (ss_cold) (rule 0.12): met; HD3 -48.3 tt, -48.3 ss_cold, -48.4 ss_hot, -45.8 dBc ff_hot (budget -55): missed; HD2 below -109 dBc; Cin 78.6-84.3 fF (budget 80); gain 0.81-0.93 | open: HD3 and Cin (rows driver_hd3, driver_cin pending) |
-| R5 | The settle bench would have measured the recursion | benches/settle.sp: one transient, the same 38 words first at fclk/2 and then at fclk, array output at the end of stage 7's phase, word against word | CI: settle.error_lsb 1.06 (tt), 1.20 (ss_cold), 1.37 (ss_hot), 0.76 LSB (ff_hot). A copy with ideal references gave 0.13 LSB at tt (2026-12-22): the error is the reference buffers' recovery, not the array's settling | open (row settle pending, with R3); the check with only stage 7's phases stretched is not built yet (pending) |
-| R6 | One sample a period could not see A/B skew | benches/sfdr.sp takes each point as the mean over one period from the hand-over; tests/test_posts.py plants a 100 ps path-B delay in behavioural waveforms; benches/review/path_b_skew.patch on a copy (1.2 kohm in series with stage 7's path-B output-switch drive), sfdr at tt on the schematic with the register on transistors, paired with an unpatched copy (runs /tmp/r6base and /tmp/r6skew of 2026-12-22, 58 minutes each on a loaded machine) | image at fs/2 - fin -64.9 dBc unpatched, -61.9 dBc patched; by 0.69 d/T that is about 5 ps added, not the 20 ps meant (the drive line's load is smaller than the 25 fF assumed), so the bench sees a few picoseconds of skew; the 20 ps case (about -49 dBc expected) is still to run. Unpatched: SFDR 55.3 dBc, HD3 -55.3 dBc, circuit distortion 54.4 dBc, recursion a 0.676, power 6.17 mW | measurement met; the 20 ps case open (pending) |
+| R5 | The settle bench would have measured the recursion | benches/settle.sp: one transient, the same word sequence first at fclk/2 and then at fclk, array output at the end of stage 7's phase, word against word, each half in its own endpoint scale. The check: benches/review/settle_stretch.patch on a copy gives stage 7's buffer its own phases, its precharge starting 1 ns into H1/H3 (0.94 ns longer after eq, 2.38 against 1.44 ns) and taken from its output phase, every other stage unchanged, read by python/post_settle_stretch.py; benches/review/settle_stretch.sp holds CLK high 1 ns longer instead (runs build/w/r5/settle_tt, pc_tt, stretch_tt of 2026-12-23 at tt, extracted array, before the reference buffers' change) | unstretched 0.549 LSB; stage 7's precharge stretched 0.5625 LSB (+0.013, within 0.1), word by word within 0.03 LSB; CLK high 1 ns longer 0.342 LSB, but that lengthens every stage's precharge and the period. A copy with ideal references gave 0.13 LSB at tt (2026-12-22): the settle error is the reference buffers' recovery, not stage 7's settling | the check is met at tt (the only corner run); row settle open (pending) |
+| R6 | One sample a period could not see A/B skew | benches/sfdr.sp takes each point as the mean over one period from the hand-over; tests/test_posts.py plants a 100 ps path-B delay in behavioural waveforms; benches/review/path_b_skew.patch on a copy puts a resistor in series with stage 7's path-B output-switch drive; sfdr at tt on the schematic with the register on transistors, each patched run paired with an unpatched copy (2026-12-22 with 1.2 kohm; 2026-12-23 with 4.8 kohm, copies of commit 9706ec3, 45 minutes each) | 1.2 kohm: image at fs/2 - fin -61.9 dBc against -64.9 unpatched (about 5 ps added). 4.8 kohm: image -50.6 dBc against -62.8 unpatched, the largest spur (SFDR 55.3 to 50.6 dBc); by 0.69 d/T that is 17 ps of skew against 4 ps, close to the -49 dBc expected for 20 ps. Unpatched: SFDR 55.3 dBc, HD3 -55.3 dBc, circuit distortion 54.6 dBc, recursion a 0.676, power 6.17 mW | met: the bench sees the skew |
 | R7 | The PMOS cancels no channel charge | benches/blocks/sw_residue.sp, V stepped 0.10-0.27 V, all corners | share switch: 0.15-48 ppm/V (budget 200 ppm/V), kink 1.5 uV at ff_hot: met. Output switch: 3223-4170 ppm/V, kink up to 28 uV: missed; its linear part acts as a gain of the output recursion (about +0.1%), not a per-stage gain | open for the output switch (row array_out_slope pending) |
 | R8 | Latency by threshold crossing is ambiguous | benches/latency.sp: lag of the peak of the code/output-step cross-correlation, then each event's own lag, judged by its output step less the step two periods before (same two paths) | CI: latency_cycles 6 at every corner; spread_cycles 0 at tt, ss_cold and ff_hot, 1 at ss_hot, where the first one-LSB pulse shows 0.58 LSB one period early (a reference kick, R3); tests/test_posts.py: a fixed-latency behavioural DAC gives 0 (also with a path offset that drifts), one bit a word late gives 1 or more | open at ss_hot (row latency pending) |
 | R9 | CI time was not budgeted | CI's log: the time of each simulation (python/bench_times.py) and of the whole run | CI of commit 49d0653 on a clean clone: 74 minutes on 8 cores. Minutes of one core: sfdr 244 (35-37 a run at 250 MS/s, 22-30 at 400), static 117 (3.5-3.8 a sample), latency 55, settle 47 (11-13 a corner with both rates in one transient and the register in d_cosim; 27 with the register on transistors), swing 18, block benches 11 | met (budget 90 minutes) |
@@ -29,3 +29,36 @@ table (build/signoff/jujcap/spec/values.csv of that run).
 | R14 | The CI budget did not close | CI's log (python/bench_times.py prints every run, the total core-minutes and the longest run); the static ramp at two words per code read through the fitted recursion; the register on transistors only in the tt sfdr run; KLU | see the README's bench times: the run of this change is over 300 core-minutes and its tt sfdr run over 30 minutes | open (pending) |
 | R15 | The eq wires of the two paths differed with four rows | layout/jj_array.tcl: P above N mirrored about the eq line, A and B of a stage side by side; benches/blocks/array_share.sp on the extracted array (signoff/array.toml) | top capacitance equal within 0.011 fF over all 36 tops, A against B within 0.008 fF; but neighbouring tops couple about 1.5 fF, so the extracted share ratio is 0.63-0.78 % off one half (budget 100 ppm) | open: top-to-top coupling (pending) |
 | R16 | The reset claims did not hold | comes with the deskew register's reset in the logic issue | - | not built yet (pending) |
+
+## Crossings
+
+The block benches were run once outside CI at five corners beyond the specification's four, from
+signoff/crossings.toml: `signoff sim signoff/crossings.toml timing_phases msb_pc sw_ron driver_hd refbuf_tran
+bias_currents --corner ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_cold_rcbest,ff_hot_rcworst` (run build/w/crossings of
+2026-12-23, commit 9706ec3, schematic netlists, 8 minutes on 3 cores). The rc corners take the opposite resistor
+and capacitor corners to the transistors. Every block works at every crossing: the clock generator and the stage
+buffers make every bit (bit_errors 0) and keep their gaps, quarters, eq and non-overlap rows.
+
+| Block | Row (budget) | ss_cold_hv | ff_hot_lv | ff_cold_lv | ss_cold_rcbest | ff_hot_rcworst | Verdict |
+|---|---|---|---|---|---|---|---|
+| timing | gap_min (80 ps) | 151 | 114 | 137 | 181 | 122 | met |
+| timing | pc7 window (1.1 ns) | 1.45 | 1.44 | 1.43 | 1.19 | 1.55 | met |
+| timing | eq gap (50 ps) | 83 | 97 | 99 | 148 | 68 | met |
+| timing | edge (100 ps) | 54 | 72 | 61 | 82 | 55 | met |
+| timing | power (2 mW) | 2.15 | 1.58 | 1.49 | 1.42 | 2.46 | over at both 1.32 V crossings (listed) |
+| array | share Ron (1.3 kohm) | 0.32 | 0.53 | 0.51 | 0.81 | 0.34 | met |
+| array | stage 7 pc residue (100 ppm) | 5.9 | 70.7 | 11.6 | 20.9 | 5.3 | met |
+| array | eq residual (10 %) | 0.23 | 1.20 | 0.59 | 0.46 | 1.45 | met |
+| refbuf | offsets (5 mV) | -1.6 / 0.04 | -0.37 / 2.3 | -1.8 / 0.2 | -3.1 / -0.7 | 0.76 / 3.1 | met |
+| refbuf | least saturation margin (0 V) | 0.037 | 0.021 | 0.031 | 0.018 | 0.013 | met |
+| refbuf | code-dependent dV (0.1 LSB) | 0.074 | 0.077 | 0.092 | 0.096 | 0.134 | over at ff_hot_rcworst (listed) |
+| refbuf | quarter spread (0.05 LSB) | 0.87 | 1.01 | 1.07 | 1.07 | 0.83 | missed, as at the four corners (pending) |
+| driver | HD3 (-55 dBc) | -49.7 | -45.1 | -46.8 | -47.2 | -43.4 | missed, as at the four corners (pending) |
+| driver | gain (0.83-1.0) | 0.970 | 0.831 | 0.937 | 0.920 | 0.859 | met |
+| driver | input capacitance (80 fF) | 81.9 | 85.1 | 88.1 | 82.2 | 85.8 | missed, as at the four corners (pending) |
+| bias | currents (0.9-1.1 of target) | 1.01-1.06 | 1.03-1.06 | 1.00-1.06 | 0.93-1.02 | 1.05-1.09 | met |
+
+Two budgets are missed only at crossings. The clock generator and stage buffers draw 2.15-2.46 mW at 1.32 V
+(their budget is 2 mW at 1.2 V; the power limit of the specification applies at tt, where the whole DAC draws
+6.2 mW). The code-dependent part of VRT - VRB reaches 0.134 LSB at ff_hot_rcworst, where VRB's buffer has its
+least saturation margin (13 mV); it stays below 0.1 LSB at the four corners of the specification.
