@@ -170,7 +170,9 @@ C {lab_pin.sym} 900 740 0 0 {name=l33 sig_type=std_logic lab=A}
 N 900 830 900 860 {lab=VSS}
 C {lab_pin.sym} 900 860 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {CA 1 pF: dominant pole of the replica loop, gm3/CA about 70 MHz.
-It also holds G against M1's Cgs under the array's kicks.} 1020 760 0 0 0.2 0.2 {}
+It also holds G against M1's Cgs under the array's kicks. At 2.4 pF
+CS and CA would filter a step at the pin, so that a pin step no longer
+shows how the follower loop settles.} 1020 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MC3
 l=0.5u
 w=96u
@@ -276,8 +278,8 @@ C {lab_pin.sym} 940 1400 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {M1 follower 8 x 8/1 um at 40 uA, 8/3 of M3.} 1020 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MS
 l=0.13u
-w=160u
-ng=32
+w=320u
+ng=64
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -290,12 +292,12 @@ N -20 1600 -60 1600 {lab=X}
 C {lab_pin.sym} -60 1600 0 0 {name=l59 sig_type=std_logic lab=X}
 N 20 1600 40 1600 {lab=VDD}
 C {lab_pin.sym} 40 1600 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {MS shunt pull-up 160/0.13 um, 0.52 mA on VRT, 0.1 mA on VRB
-(tt, mean array load). Vsg at most 0.57 V at ss_cold (MC keeps its Vds)
+T {MS shunt pull-up 320/0.13 um, 0.84 mA on VRT, 0.22 mA on VRB
+(tt, mean array load). Vsg at most 0.56 V at ss_cold (MC keeps its Vds)
 and at least 0.22 V at ff_hot (PX keeps its Vsd).} 120 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=RD
 w=1u
-l=1.8u
+l=1.0u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -306,12 +308,14 @@ N 900 1570 900 1540 {lab=VOUT}
 C {lab_pin.sym} 900 1540 0 0 {name=l61 sig_type=std_logic lab=VOUT}
 N 900 1630 900 1660 {lab=VSS}
 C {lab_pin.sym} 900 1660 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {RD 0.5 kohm pull-down: 0.2 mA at VRB, enough for M1's 40 uA
-and the array's 52 uA with MS still on. A resistor, because no MOS sink is
-saturated at Vds = 0.10 V and 125 C (Vdsat at least 0.15 V).} 1020 1560 0 0 0.2 0.2 {}
+T {RD 0.33 kohm pull-down: 0.3 mA at VRB, so MS keeps about 0.2 mA
+there beside M1's 40 uA and the array's 52 uA. VRB's loop gain follows
+gm(MS), so this current sets its crossover (21 MHz at ss_hot).
+A resistor, because no MOS sink is saturated at Vds = 0.10 V and 125 C
+(Vdsat at least 0.15 V).} 1020 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZ
 w=0.5u
-l=7.6u
+l=6.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -322,20 +326,22 @@ N 0 1770 0 1740 {lab=X}
 C {lab_pin.sym} 0 1740 0 0 {name=l63 sig_type=std_logic lab=X}
 N 0 1830 0 1860 {lab=Z}
 C {lab_pin.sym} 0 1860 0 0 {name=l64 sig_type=std_logic lab=Z}
-T {RZ 4 kohm with CZ: X's impedance around the loop's crossover.
+T {RZ 3.5 kohm with CZ: X's impedance around the loop's crossover.
 Loop gain there is gm1 RZ gm(MS), low enough that X's own pole
-stays above it; step overshoot below 2% with the 60 pF decap.} 120 1760 0 0 0.2 0.2 {}
+stays above it; phase margin at least 47 degrees (VRT, ss_cold).} 120 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1800 0 0 {name=CZ
 model=cap_cmim
-w=81u
-l=81u
+w=52u
+l=52u
 m=1
 spiceprefix=X}
 N 900 1770 900 1740 {lab=Z}
 C {lab_pin.sym} 900 1740 0 0 {name=l65 sig_type=std_logic lab=Z}
 N 900 1830 900 1860 {lab=VDD}
 C {lab_pin.sym} 900 1860 0 0 {name=l66 sig_type=std_logic lab=VDD}
-T {CZ 10 pF to VDD, MS's source, so X's DC level is untouched.} 1020 1760 0 0 0.2 0.2 {}
+T {CZ 4 pF to VDD, MS's source, so X's DC level is untouched.
+Its zero (RZ CZ = 14 ns) sets the tail after a change of the mean
+load, so keep it near half of VRB's crossover, the lowest one.} 1020 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CD
 model=cap_cmim
 w=50u

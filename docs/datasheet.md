@@ -100,12 +100,11 @@ both at ff_hot; least step between codes in any pairing of paths 0.75 LSB.
 
 ## Known limitations
 
-- Not yet met (each is a row of the pending list with its best figure): DNL on the extracted array (the
-  unit tops still couple about 0.11 fF to their neighbours, so the share ratio is 515-852 ppm off one half);
-  the last stage's settling error, from the reference buffers' slow settling after a load step; the
-  reference level's spread between odd and even quarters; the driver's HD3 and input capacitance; the
-  array's output-switch residue.
-- The 400 MS/s stretch row gates nothing; see the results table.
+- Not yet met (each is a row of the pending list with its best figure): the share-ratio budget of the array
+  (133-395 ppm against 100, mostly the tops' voltage-dependent capacitance, which the DNL row already
+  counts); the reference level's spread between odd and even quarters; the driver's HD3 and input
+  capacitance; the array's output-switch residue.
+- The 400 MS/s stretch row gates nothing; the clock generator does not divide cleanly at 400 MHz at ss.
 - Not built yet: the real-number model, the deskew register's reset and its flow (so its setup and hold at
   the CLK pin are not published beyond the window above).
 
@@ -117,7 +116,7 @@ both at ff_hot; least step between codes in any pairing of paths 0.75 LSB.
 | clkgen | input inverter, cross-coupled NOR non-overlap pair with rppd RC, parity latches, four quarter phases Q0-Q3 and four bridged phases H0-H3, CKD | 91 MOS, 2 rppd |
 | stagebuf (x7), stagebuf_7, stagebuf_m1 | per path a bit latch, an rppd delay that ends the eq pulse, NAND and NOR input gates, phase splitters and drivers for SN, EQ, PH, PL and complements | 136 / 140 / 44 MOS, 2 / 2 / 0 rppd |
 | array (drawn) | stages -1..7, paths A/B, sides P/N: 36 units of 296 fF cap_cmim with their transmission gates (pcH and pcL two 3 um gates each), 16 eq gates and 2 off ones at stage -1, a dummy column at each end | 384 x 64.4 um |
-| refbuf (x2) | NMOS follower with a cascoded replica that sets its level, PMOS shunt, rppd sink, compensation 4 kohm and 10 pF, 60 pF decap | 13 MOS, 4 rppd, 4 cap_cmim |
+| refbuf (x2) | NMOS follower with a cascoded replica that sets its level, PMOS shunt, rppd sink, compensation 3.5 kohm and 4 pF, 60 pF decap | 13 MOS, 4 rppd, 4 cap_cmim |
 | driver | degenerated PMOS pair 64/0.13 um, tails 2 x 1.25 mA at L 1 um, rppd loads 253 ohm | 5 MOS, 3 rppd |
 | bias | NMOS mirrors at L 8 um from the 50 uA pin current | 4 MOS, 1 cap_cmim |
 

@@ -292,12 +292,20 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   doubled).
 
 ## Slow settling of the references
-- Symptom: VRT - VRB still moved 0.4-0.7 mV between 120 and 330 ns after power-up with codes held
-  (ss_cold, ff_hot), and the settle bench's fast half drifted by 0.3 LSB over 20 periods after the rate
-  doubled (0.54 LSB at tt against 0.5).
-- Cause: the compensated follower loop settles slowly against the 60 pF decap; the code-dependent part
-  after settling is at most 0.015 mV.
-- Fix: none yet (settle pending).
+- Symptom: settle read 0.54 LSB at tt, 1.82 at ss_hot and 0.75 at ff_hot (0.13 at tt with ideal
+  references). After the rate doubled, VRT - VRB drifted by about 0.3 LSB over 20 periods; with codes held
+  it still moved 0.4-0.7 mV between 120 and 330 ns after power-up (ss_cold, ff_hot).
+- Cause: the follower loop's integrator, not the replica's gate filter. Cutting CS and CA to a quarter left
+  the tail of a load step unchanged; cutting CZ shortened it. After the mean load changes, X reaches the
+  shunt's new gate voltage only as CZ (10 pF) charges through RZ, a 40-60 ns tail. VRB was the slow one:
+  its shunt carried 0.1 mA, so its loop crossed over at 11-25 MHz, close to the 4 MHz zero.
+- Fix: RD 0.33 kohm and MS 320/0.13 um, so VRB's shunt carries 0.22 mA at the same Vsg on VRT; CZ 4 pF and
+  RZ 3.5 kohm. VRB now crosses over at 21-45 MHz and VRT keeps at least 47 degrees of phase margin. A 27 uA
+  load step settles to 0.05 LSB in 40-80 ns instead of 210-290 ns. Both buffers draw 1.55 mW at tt (1.03
+  before) and the stability bench reads 3.8-5.0 % (0.03-0.15 % before). CS and CA at 2.4 pF gave 3 degrees
+  more margin but filter a step at the pin so much that the stability bench's pin step no longer shows how
+  the loop settles (the planted ringing copy then read 12 % at ss_cold and under 10 % elsewhere); they stay
+  at 1 pF. CZ 3.2 pF settled faster but read 7.6-8.3 % overshoot, too near the 10 % limit.
 
 ## Every whole-DAC run void at ss_cold
 - Symptom: in the CI run of this change every whole-DAC bench at ss_cold stopped before its transient: gmin
