@@ -14,6 +14,42 @@ ZERO = (16, 17, 18)      # output periods of held code 0 (words 9..11)
 FULL = (40, 41, 42)      # output periods of held code 255 (words 33..35)
 
 
+def number_words(times, t0, t1, period, shift=0.0):
+    """Word number of each output period: slow half from t0 at 2 periods, fast half from t1. The shift
+    (in periods) moves the edge that counts, 0.5 to take the nearest edge instead of the one before."""
+    slow_part = times < t1 + period / 2
+    index = np.where(slow_part, measure.word_index(times + shift * 2 * period, t0, 2 * period),
+                     NSLOW + measure.word_index(times + shift * period, t1, period))
+    if len(set(index.tolist())) != len(index):
+        raise ValueError("two output periods got one index")
+    return index, slow_part
+
+
+def compare(index, values, slow_part):
+    """Pair the words of both halves and read each half in its own endpoint scale (its held 0 and 255)."""
+    slow = {k: v for k, v, s in zip(index.tolist(), values, slow_part) if s}
+    fast = {k - NSLOW: v for k, v, s in zip(index.tolist(), values, slow_part) if not s}
+    common = sorted(k for k in slow if k in fast and SKIP <= k <= NSLOW)
+    if len(common) < 20:
+        raise ValueError(f"only {len(common)} words in both halves")
+    scaled = []
+    for half in (slow, fast):
+        if not all(k in half for k in ZERO + FULL):
+            raise ValueError("a held level is missing from a half")
+        zero = np.mean([half[k] for k in ZERO])
+        lsb = (np.mean([half[k] for k in FULL]) - zero) / 255
+        if lsb <= 0:
+            raise ValueError("a half shows no full scale")
+        scaled.append({k: (half[k] - zero) / lsb for k in common})
+    return common, np.array([scaled[1][k] - scaled[0][k] for k in common])
+
+
+def report(common, error):
+    print(f"error_lsb = {np.max(np.abs(error)):.4g}")
+    print(f"words = {len(common)}")
+    print(f"worst_word = {common[int(np.argmax(np.abs(error)))]}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -26,30 +62,12 @@ def main():
     except (OSError, ValueError) as error:
         sys.exit(f"post_settle: {error}")
     values = np.interp(times, t, va)
-    slow_part = times < t1 + period / 2
-    index = np.where(slow_part, measure.word_index(times, t0, 2 * period),
-                     NSLOW + measure.word_index(times, t1, period))
-    if len(set(index.tolist())) != len(index):
-        sys.exit("post_settle: two output periods got one index")
-    slow = {k: v for k, v, s in zip(index.tolist(), values, slow_part) if s}
-    fast = {k - NSLOW: v for k, v, s in zip(index.tolist(), values, slow_part) if not s}
-    common = sorted(k for k in slow if k in fast and SKIP <= k <= NSLOW)
-    if len(common) < 20:
-        sys.exit(f"post_settle: only {len(common)} words in both halves")
-    # read each half in its own endpoint scale: its held 0 and 255 levels
-    scaled = []
-    for half in (slow, fast):
-        if not all(k in half for k in ZERO + FULL):
-            sys.exit("post_settle: a held level is missing from a half")
-        zero = np.mean([half[k] for k in ZERO])
-        lsb = (np.mean([half[k] for k in FULL]) - zero) / 255
-        if lsb <= 0:
-            sys.exit("post_settle: a half shows no full scale")
-        scaled.append({k: (half[k] - zero) / lsb for k in common})
-    error = np.array([scaled[1][k] - scaled[0][k] for k in common])
-    print(f"error_lsb = {np.max(np.abs(error)):.4g}")
-    print(f"words = {len(common)}")
-    print(f"worst_word = {common[int(np.argmax(np.abs(error)))]}")
+    try:
+        index, slow_part = number_words(times, t0, t1, period)
+        common, error = compare(index, values, slow_part)
+    except ValueError as error:
+        sys.exit(f"post_settle: {error}")
+    report(common, error)
 
 
 if __name__ == "__main__":

@@ -65,8 +65,9 @@ def table(values_csv, label):
         for rec in csv.DictReader(f):
             got[rec["row"]].append((rec["where"], float(rec["value"]), rec["netlist"]))
     lines = [f"From {label}: build/signoff/jujcap/spec/values.csv of that run, generated into this table by",
-             "python/results_table.py. Netlist: what the run simulated; no layout is drawn yet, so every",
-             "transistor figure is on the schematic.", "",
+             "python/results_table.py. Netlist: as signoff reports it. Every bench that contains the array",
+             "simulates its extracted netlist (capacitance only); \"configured\" marks the static bench, which",
+             "holds the extracted array alone, and \"schematic\" a bench whose other blocks are schematics.", "",
              "| Row | What | Limit | tt | Worst (where) | Netlist | Status |", "|---|---|---|---|---|---|---|"]
     built = benches()
     for row in rows():

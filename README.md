@@ -29,36 +29,39 @@ every clock period and the last stage holds `VRB + (VRT - VRB) code / 256`.
 ## Results
 
 <!-- results-table -->
-From the CI run, `make test` on a clean clone of commit 49d0653 (2026-12-22, 74 minutes on 8 cores): build/signoff/jujcap/spec/values.csv of that run, generated into this table by
-python/results_table.py. Netlist: what the run simulated; no layout is drawn yet, so every
-transistor figure is on the schematic.
+From the CI run, `make test` on a clean clone of commit 4897a6b (2026-12-23, 91 minutes on 8 cores): build/signoff/jujcap/spec/values.csv of that run, generated into this table by
+python/results_table.py. Netlist: as signoff reports it. Every bench that contains the array
+simulates its extracted netlist (capacitance only); "configured" marks the static bench, which
+holds the extracted array alone, and "schematic" a bench whose other blocks are schematics.
 
 | Row | What | Limit | tt | Worst (where) | Netlist | Status |
 |---|---|---|---|---|---|---|
-| dnl | DNL, largest \|DNL\| of the static ramp, array alone, untrimmed | at most 0.5 LSB | 0.243 | 0.402 (ff_hot 250 MS/s sample 1) | schematic | met |
-| inl | INL, largest \|INL\| of the static ramp, array alone, untrimmed | at most 1 LSB | 0.149 | 0.268 (ff_hot 250 MS/s sample 1) | schematic | met |
-| sfdr | SFDR, whole DAC, 128-point coherent tone at bin 31, 250 MS/s | at least 42 dBc | 58.8 | 51.9 (ss_hot 250 MS/s) | schematic | met |
-| settle | Last stage settling error at the end of its phase, 250 MS/s | at most 0.5 LSB | 1.06 | 1.37 (ss_hot 250 MS/s) | schematic | missed (pending) |
-| swing | Full-scale differential swing against 300 mVpp, untrimmed | -1.5 to 1.5 dB | -0.746 | -1.67 (ff_hot 250 MS/s) | schematic | missed (pending) |
-| latency | Latency spread over words and ping-pong paths (fixed latency) | at most 0 cycles | 0 | 1 (ss_hot 250 MS/s) | schematic | missed (pending) |
-| power | Total power while converting the SFDR tone, 250 MS/s | at most 10 mW | 6.12 | 6.12 (tt 250 MS/s) | schematic | met |
+| dnl | DNL, largest \|DNL\| of the static ramp, array alone, untrimmed | at most 0.5 LSB | 0.351 | 0.484 (ff_hot 250 MS/s sample 5) | configured | met |
+| inl | INL, largest \|INL\| of the static ramp, array alone, untrimmed | at most 1 LSB | 0.183 | 0.274 (ff_hot 250 MS/s sample 5) | configured | met |
+| sfdr | SFDR, whole DAC, 128-point coherent tone at bin 31, 250 MS/s | at least 42 dBc | 55.5 | 50.3 (ss_hot 250 MS/s) | schematic | met |
+| settle | Last stage settling error at the end of its phase, 250 MS/s | at most 0.5 LSB | 0.0694 | 0.451 (ss_hot 250 MS/s) | schematic | met |
+| swing | Full-scale differential swing against 300 mVpp, untrimmed | -1.5 to 1.5 dB | 0.045 | -0.649 (ff_hot 250 MS/s) | schematic | met |
+| latency | Latency spread over words and ping-pong paths (fixed latency) | at most 0 cycles | 0 | 0 (tt 250 MS/s) | schematic | met |
+| power | Total power while converting the SFDR tone, 250 MS/s | at most 10 mW | 7.03 | 7.03 (tt 250 MS/s) | schematic | met |
+| refbuf_stability | Overshoot of VRT and of VRB for a 2 mV step at each reference pin, with the array's load and decap (stability of the buffers' loops) | at most 10 % | 4.88 | 5.01 (ff_hot 250 MS/s) | schematic | met |
 | model_sfdr | \|model SFDR - transistor SFDR\| at the same tone | at most 3 dB | - | - | - | not built (pending) |
 | rtl | Deskew register bench failures | at most 0 failures | 0 | 0 (tt) | configured | met |
 | flow_period | Clock period that the flow constrains the deskew register to | at most 4 ns | - | - | - | not built (pending) |
-| flow_setup | Deskew register setup slack after routing, slow corner | at least 0 ns | - | - | - | not built (pending) |
-| flow_hold | Deskew register hold slack after routing, fast corner | at least 0 ns | - | - | - | not built (pending) |
+| flow_setup | Deskew register setup slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | - | - | - | not built (pending) |
+| flow_hold | Deskew register hold slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | - | - | - | not built (pending) |
 | flow_violations | Deskew register DRC, antenna and routing violations | at most 0 violations | - | - | - | not built (pending) |
 | sndr_model | SNDR across the Nyquist band on the model with kT/C noise and capacitor mismatch | at least 46 dB | - | - | - | not built (stretch) |
 | sfdr_400 | SFDR, whole DAC on transistors, 400 MS/s | at least 40 dBc | - | - | - | no value in this run (stretch: a run gave none; see below) |
-| static_monotonic | Least step between consecutive codes in any pairing of paths A and B (below 0: not monotonic) | at least 0 LSB | 0.805 | 0.746 (ff_hot 250 MS/s sample 6) | schematic | met |
+| static_monotonic | Least step between consecutive codes in any pairing of paths A and B (below 0: not monotonic) | at least 0 LSB | 0.649 | 0.516 (ff_hot 250 MS/s sample 5) | configured | met |
+| static_sfdr_mismatch | SFDR of the bin-31 tone built from each sample's path-A and path-B static levels (even words on A) | at least 42 dBc | 55 | 52.2 (ff_hot 250 MS/s sample 7) | configured | met |
 | latency_events_seen | Code steps and single-bit pulses whose output step is seen at no lag near the latency | at most 0 events | 0 | 0 (tt 250 MS/s) | schematic | met |
 <!-- /results-table -->
 
-The 400 MS/s stretch row (same run, sfdr bench at fclk = 400 MHz): SFDR 51.4 dBc at tt and 51.2 dBc at
-ff_hot; 21.9 dBc at ss_cold, where the image at fs/2 - fin dominates and the hand-over intervals are up to 128 ps
-off one period (cause not analysed yet); no value at ss_hot, where the clock generator's divide-by-two does not
-toggle at 400 MHz (quarters Q1 and Q2 stay low; seen again in the timing group's bench at 400 MHz), so
-the DAC does not convert. It is a stretch row and gates nothing; it is on the pending list.
+The 400 MS/s stretch row (same run, sfdr bench at fclk = 400 MHz): SFDR 55.8 dBc at tt and 52.8 dBc at
+ff_hot; 7.1 dBc at ss_cold and no value at ss_hot, where the clock generator does not divide cleanly at a
+1.25 ns half period (the timing group's bench at 400 MHz gives quarters down to 0.56 ns and bit errors at
+ss_cold, and no quarter phases at ss_hot), so the DAC does not convert. It is a stretch row and gates
+nothing; it is on the pending list.
 
 The verdict of that run was SIGNOFF OPEN: everything that failed is on the pending list, so Jujcap is
 not signed off.
@@ -67,7 +70,7 @@ The [Jujcap datasheet](docs/datasheet.md) has the pins, timing and plots; the [D
 table](docs/review.md) has each finding's bench and figure; [Design failures](docs/failures.md) keeps each
 design failure met.
 
-![Output spectrum at tt, 250 MS/s (schematic; run named in the plot)](docs/plots/sfdr_tt.png)
+![Output spectrum at tt, 250 MS/s (extracted array; run named in the plot)](docs/plots/sfdr_tt.png)
 
 ## Use
 
@@ -76,11 +79,21 @@ Two commands do everything on a machine with the tools below:
     make sim     # the whole DAC at the typical corner: prints SFDR, power and full-scale swing
     make test    # what CI runs (.ci/run): netlists, logic, pytest, then signoff run on all four corners
 
-`make sim` takes about an hour (the sfdr run at 250 MS/s with the register on transistors took 58 minutes
-at tt on a loaded machine); `make test` takes well over two hours on 8 cores since eq and the drawn array
-(the CI run of this change had not finished after 90 minutes; see the pending row ci_budget). Its log ends
-with the time of each simulation, the total core-minutes, the longest run and the pending list. The results
-table above is still the first cut's. Two more
+`make sim` takes about 50 minutes (the sfdr run at 250 MS/s with the register on transistors took 45
+minutes at tt in CI). `make test` took 91 minutes on 8 cores in the CI run of commit 4897a6b; its log ends
+with the time of each simulation, the total core-minutes, the longest run and the pending list. That run's
+minutes of one core, 597 in all, against the budget of 300 (pending row ci_budget):
+
+| Bench | Runs | Core-minutes | Longest run (min) |
+|---|---|---|---|
+| sfdr | 8 (250 and 400 MS/s, four corners) | 204 | 44.7 (tt, register on transistors) |
+| static | 32 (8 samples, four corners) | 194 | 6.5 |
+| settle | 4 | 78 | 20.4 |
+| latency | 4 | 75 | 19.4 |
+| swing | 4 | 27 | 7.1 |
+| block benches | 30 | 19 | 3.0 |
+
+Two more
 targets serve the docs: `make blocks BLOCK_BENCHES="msb_pc driver_hd"` runs block benches at every
 corner, and `make plots` draws the plots below from the last `make test` (needs matplotlib,
 requirements-docs.txt).

@@ -1,4 +1,4 @@
-# Jujcap datasheet (second cut: drawn array, schematic elsewhere)
+# Jujcap datasheet (drawn array, schematic elsewhere)
 
 8-bit, 250 MS/s differential switched-capacitor pipeline DAC, IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd),
 one supply of 1.08-1.32 V, -40 to 125 C. Transmit DAC of an industrial and automotive sensor link.
@@ -54,49 +54,58 @@ at each corner, schematic, runs of 2026-12-22 00:10-00:20 UTC):
 ## Performance
 
 <!-- results-table -->
-From the CI run, `make test` on a clean clone of commit 49d0653 (2026-12-22, 74 minutes on 8 cores): build/signoff/jujcap/spec/values.csv of that run, generated into this table by
-python/results_table.py. Netlist: what the run simulated; no layout is drawn yet, so every
-transistor figure is on the schematic.
+From the CI run, `make test` on a clean clone of commit 4897a6b (2026-12-23, 91 minutes on 8 cores): build/signoff/jujcap/spec/values.csv of that run, generated into this table by
+python/results_table.py. Netlist: as signoff reports it. Every bench that contains the array
+simulates its extracted netlist (capacitance only); "configured" marks the static bench, which
+holds the extracted array alone, and "schematic" a bench whose other blocks are schematics.
 
 | Row | What | Limit | tt | Worst (where) | Netlist | Status |
 |---|---|---|---|---|---|---|
-| dnl | DNL, largest \|DNL\| of the static ramp, array alone, untrimmed | at most 0.5 LSB | 0.243 | 0.402 (ff_hot 250 MS/s sample 1) | schematic | met |
-| inl | INL, largest \|INL\| of the static ramp, array alone, untrimmed | at most 1 LSB | 0.149 | 0.268 (ff_hot 250 MS/s sample 1) | schematic | met |
-| sfdr | SFDR, whole DAC, 128-point coherent tone at bin 31, 250 MS/s | at least 42 dBc | 58.8 | 51.9 (ss_hot 250 MS/s) | schematic | met |
-| settle | Last stage settling error at the end of its phase, 250 MS/s | at most 0.5 LSB | 1.06 | 1.37 (ss_hot 250 MS/s) | schematic | missed (pending) |
-| swing | Full-scale differential swing against 300 mVpp, untrimmed | -1.5 to 1.5 dB | -0.746 | -1.67 (ff_hot 250 MS/s) | schematic | missed (pending) |
-| latency | Latency spread over words and ping-pong paths (fixed latency) | at most 0 cycles | 0 | 1 (ss_hot 250 MS/s) | schematic | missed (pending) |
-| power | Total power while converting the SFDR tone, 250 MS/s | at most 10 mW | 6.12 | 6.12 (tt 250 MS/s) | schematic | met |
+| dnl | DNL, largest \|DNL\| of the static ramp, array alone, untrimmed | at most 0.5 LSB | 0.351 | 0.484 (ff_hot 250 MS/s sample 5) | configured | met |
+| inl | INL, largest \|INL\| of the static ramp, array alone, untrimmed | at most 1 LSB | 0.183 | 0.274 (ff_hot 250 MS/s sample 5) | configured | met |
+| sfdr | SFDR, whole DAC, 128-point coherent tone at bin 31, 250 MS/s | at least 42 dBc | 55.5 | 50.3 (ss_hot 250 MS/s) | schematic | met |
+| settle | Last stage settling error at the end of its phase, 250 MS/s | at most 0.5 LSB | 0.0694 | 0.451 (ss_hot 250 MS/s) | schematic | met |
+| swing | Full-scale differential swing against 300 mVpp, untrimmed | -1.5 to 1.5 dB | 0.045 | -0.649 (ff_hot 250 MS/s) | schematic | met |
+| latency | Latency spread over words and ping-pong paths (fixed latency) | at most 0 cycles | 0 | 0 (tt 250 MS/s) | schematic | met |
+| power | Total power while converting the SFDR tone, 250 MS/s | at most 10 mW | 7.03 | 7.03 (tt 250 MS/s) | schematic | met |
+| refbuf_stability | Overshoot of VRT and of VRB for a 2 mV step at each reference pin, with the array's load and decap (stability of the buffers' loops) | at most 10 % | 4.88 | 5.01 (ff_hot 250 MS/s) | schematic | met |
 | model_sfdr | \|model SFDR - transistor SFDR\| at the same tone | at most 3 dB | - | - | - | not built (pending) |
 | rtl | Deskew register bench failures | at most 0 failures | 0 | 0 (tt) | configured | met |
 | flow_period | Clock period that the flow constrains the deskew register to | at most 4 ns | - | - | - | not built (pending) |
-| flow_setup | Deskew register setup slack after routing, slow corner | at least 0 ns | - | - | - | not built (pending) |
-| flow_hold | Deskew register hold slack after routing, fast corner | at least 0 ns | - | - | - | not built (pending) |
+| flow_setup | Deskew register setup slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | - | - | - | not built (pending) |
+| flow_hold | Deskew register hold slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | - | - | - | not built (pending) |
 | flow_violations | Deskew register DRC, antenna and routing violations | at most 0 violations | - | - | - | not built (pending) |
 | sndr_model | SNDR across the Nyquist band on the model with kT/C noise and capacitor mismatch | at least 46 dB | - | - | - | not built (stretch) |
 | sfdr_400 | SFDR, whole DAC on transistors, 400 MS/s | at least 40 dBc | - | - | - | no value in this run (stretch: a run gave none; see below) |
-| static_monotonic | Least step between consecutive codes in any pairing of paths A and B (below 0: not monotonic) | at least 0 LSB | 0.805 | 0.746 (ff_hot 250 MS/s sample 6) | schematic | met |
+| static_monotonic | Least step between consecutive codes in any pairing of paths A and B (below 0: not monotonic) | at least 0 LSB | 0.649 | 0.516 (ff_hot 250 MS/s sample 5) | configured | met |
+| static_sfdr_mismatch | SFDR of the bin-31 tone built from each sample's path-A and path-B static levels (even words on A) | at least 42 dBc | 55 | 52.2 (ff_hot 250 MS/s sample 7) | configured | met |
 | latency_events_seen | Code steps and single-bit pulses whose output step is seen at no lag near the latency | at most 0 events | 0 | 0 (tt 250 MS/s) | schematic | met |
 <!-- /results-table -->
 
-The 400 MS/s stretch row (same run, sfdr bench at fclk = 400 MHz): SFDR 51.4 dBc at tt and 51.2 dBc at
-ff_hot; 21.9 dBc at ss_cold, where the image at fs/2 - fin dominates and the hand-over intervals are up to 128 ps
-off one period (cause not analysed yet); no value at ss_hot, where the clock generator's divide-by-two does not
-toggle at 400 MHz (quarters Q1 and Q2 stay low; seen again in the timing group's bench at 400 MHz), so
-the DAC does not convert. It is a stretch row and gates nothing; it is on the pending list.
+The 400 MS/s stretch row (same run, sfdr bench at fclk = 400 MHz): SFDR 55.8 dBc at tt and 52.8 dBc at
+ff_hot; 7.1 dBc at ss_cold and no value at ss_hot, where the clock generator does not divide cleanly at a
+1.25 ns half period (the timing group's bench at 400 MHz gives quarters down to 0.56 ns and bit errors at
+ss_cold, and no quarter phases at ss_hot), so the DAC does not convert. It is a stretch row and gates
+nothing; it is on the pending list.
 
-Whole DAC at each corner (the same run; sfdr bench, 128 period means, tone at bin 31):
+Whole DAC at each corner (the same run; sfdr bench, 128 period means, tone at bin 31; extracted array):
 
-| Corner | SFDR 250 MS/s (dBc) | SNDR (dB) | HD3 (dBc) | Image (dBc) | Power 250 MS/s (mW) | SFDR 400 MS/s (dBc) |
-|---|---|---|---|---|---|---|
-| tt | 58.8 | 48.1 | -60.1 | -89.1 | 6.12 | 51.4 |
-| ss_cold | 56.6 | 47.9 | -59.4 | -85.6 | 4.85 | 21.9 |
-| ss_hot | 51.9 | 46.7 | -56.0 | -73.8 | 5.06 | no value |
-| ff_hot | 54.5 | 47.5 | -54.5 | -73.4 | 7.53 | 51.2 |
+| Corner | SFDR 250 MS/s (dBc) | SNDR (dB) | HD3 (dBc) | Image (dBc) | Circuit (dBc) | Power 250 MS/s (mW) | SFDR 400 MS/s (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | 55.5 | 48.7 | -55.5 | -74.4 | 54.1 | 7.03 | 55.8 |
+| ss_cold | 55.4 | 48.6 | -55.4 | -70.6 | 53.2 | 5.46 | 7.1 |
+| ss_hot | 50.3 | 41.7 | -52.6 | -53.7 | 50.0 | 5.62 | no value |
+| ff_hot | 52.2 | 47.6 | -52.2 | -75.3 | 50.9 | 8.20 | 52.8 |
 
-Full-scale swing (swing bench): 275 mVpp at tt (-0.75 dB), 289 mVpp at ss_cold, 250 mVpp at ss_hot, 248
-mVpp at ff_hot. Static (array alone, 8 mismatch samples a corner): largest DNL 0.40 LSB and INL 0.27 LSB,
-both at ff_hot; least step between codes in any pairing of paths 0.75 LSB.
+At ss_hot the image at fs/2 - fin (-53.7 dBc) and the SNDR (41.7 dB) are about 20 dB and 5 dB worse than at
+the other corners, and than at ss_hot in the run before the reference buffers' change and the screened array
+(-73.8 dBc, 46.7 dB); the cause is not analysed yet. Circuit: the largest spur of the output less an ideal DAC
+of the same codes, against the tone.
+
+Full-scale swing (swing bench): 302 mVpp at tt (+0.05 dB), 317 mVpp at ss_cold, 291 mVpp at ss_hot, 278 mVpp
+at ff_hot (-0.65 dB). Static (extracted array alone, 8 mismatch samples a corner): largest DNL 0.35 LSB at tt
+and 0.48 LSB at ff_hot, INL at most 0.27 LSB; least step between codes in any pairing of paths 0.52 LSB.
+Settle: 0.07 LSB at tt and 0.45 LSB at ss_hot.
 
 ## Known limitations
 
@@ -123,7 +132,7 @@ both at ff_hot; least step between codes in any pairing of paths 0.75 LSB.
 ## Plots
 
 Drawn by `make plots` (python/plots.py) from the run folders of the `signoff run` named in the results
-table; schematic netlists.
+table; extracted array, schematic elsewhere.
 
 ![Output spectrum at tt, 250 MS/s, tone at bin 31 of 128](plots/sfdr_tt.png)
 

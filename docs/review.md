@@ -3,9 +3,9 @@
 One row per finding of the plan's design review (Design review of the plan, findings R1-R9 and, after the first
 cut, R10-R16) and per case (S1-S4) of the second review of the plan (cases 1-4): the bench or run that shows it,
 its figure, and whether it is met.
-All figures are on the schematic netlists (no layout yet), from `signoff sim` runs of 2026-12-21 and
-2026-12-22 unless a row names another run; "CI" means the `signoff run` named in the README's results
-table (build/signoff/jujcap/spec/values.csv of that run).
+Figures are from `signoff sim` runs of 2026-12-21 to 2026-12-23 unless a row names another run; rows before the
+array was drawn (R1-R9, S1-S4 in their first figures) are on the schematic netlists; "CI" without a commit means the CI run of commit 49d0653
+(2026-12-22), the first cut's.
 
 | # | Finding | Bench / run | Figure | Status |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ table (build/signoff/jujcap/spec/values.csv of that run).
 | R5 | The settle bench would have measured the recursion | benches/settle.sp: one transient, the same word sequence first at fclk/2 and then at fclk, array output at the end of stage 7's phase, word against word, each half in its own endpoint scale. The check: benches/review/settle_stretch.patch on a copy gives stage 7's buffer its own phases, its precharge starting 1 ns into H1/H3 (0.94 ns longer after eq, 2.38 against 1.44 ns) and taken from its output phase, every other stage unchanged, read by python/post_settle_stretch.py; benches/review/settle_stretch.sp holds CLK high 1 ns longer instead (runs build/w/r5/settle_tt, pc_tt, stretch_tt of 2026-12-23 at tt, extracted array, before the reference buffers' change) | unstretched 0.549 LSB; stage 7's precharge stretched 0.5625 LSB (+0.013, within 0.1), word by word within 0.03 LSB; CLK high 1 ns longer 0.342 LSB, but that lengthens every stage's precharge and the period. A copy with ideal references gave 0.13 LSB at tt (2026-12-22): the settle error was the reference buffers' recovery, not stage 7's settling. With the buffers' faster loop (2026-12-23): settle 0.069 (tt), 0.067 (ss_cold), 0.451 (ss_hot), 0.084 LSB (ff_hot) (run build/w/lead/verify_c3, extracted array) | the check is met at tt (the only corner run); row settle met |
 | R6 | One sample a period could not see A/B skew | benches/sfdr.sp takes each point as the mean over one period from the hand-over; tests/test_posts.py plants a 100 ps path-B delay in behavioural waveforms; benches/review/path_b_skew.patch on a copy puts a resistor in series with stage 7's path-B output-switch drive; sfdr at tt on the schematic with the register on transistors, each patched run paired with an unpatched copy (2026-12-22 with 1.2 kohm; 2026-12-23 with 4.8 kohm, copies of commit 9706ec3, 45 minutes each) | 1.2 kohm: image at fs/2 - fin -61.9 dBc against -64.9 unpatched (about 5 ps added). 4.8 kohm: image -50.6 dBc against -62.8 unpatched, the largest spur (SFDR 55.3 to 50.6 dBc); by 0.69 d/T that is 17 ps of skew against 4 ps, close to the -49 dBc expected for 20 ps. Unpatched: SFDR 55.3 dBc, HD3 -55.3 dBc, circuit distortion 54.6 dBc, recursion a 0.676, power 6.17 mW | met: the bench sees the skew |
 | R7 | The PMOS cancels no channel charge | benches/blocks/sw_residue.sp, V stepped 0.10-0.27 V, all corners | share switch: 0.15-48 ppm/V (budget 200 ppm/V), kink 1.5 uV at ff_hot: met. Output switch: 3223-4170 ppm/V, kink up to 28 uV: missed; its linear part acts as a gain of the output recursion (about +0.1%), not a per-stage gain | open for the output switch (row array_out_slope pending) |
-| R8 | Latency by threshold crossing is ambiguous | benches/latency.sp: lag of the peak of the code/output-step cross-correlation, then each event's own lag, judged by its output step less the step two periods before (same two paths) | CI: latency_cycles 6 at every corner; spread_cycles 0 at tt, ss_cold and ff_hot, 1 at ss_hot, where the first one-LSB pulse shows 0.58 LSB one period early (a reference kick, R3); tests/test_posts.py: a fixed-latency behavioural DAC gives 0 (also with a path offset that drifts), one bit a word late gives 1 or more | open at ss_hot (row latency pending) |
+| R8 | Latency by threshold crossing is ambiguous | benches/latency.sp: lag of the peak of the code/output-step cross-correlation, then each event's own lag, judged by its output step less the step two periods before (same two paths) | CI of 4897a6b: latency_cycles 6 and spread_cycles 0 at every corner, no weak event (the first CI run, 49d0653, read 1 at ss_hot, where the first one-LSB pulse showed 0.58 LSB one period early from a reference kick); tests/test_posts.py: a fixed-latency behavioural DAC gives 0 (also with a path offset that drifts), one bit a word late gives 1 or more | met |
 | R9 | CI time was not budgeted | CI's log: the time of each simulation (python/bench_times.py) and of the whole run | CI of commit 49d0653 on a clean clone: 74 minutes on 8 cores. Minutes of one core: sfdr 244 (35-37 a run at 250 MS/s, 22-30 at 400), static 117 (3.5-3.8 a sample), latency 55, settle 47 (11-13 a corner with both rates in one transient and the register in d_cosim; 27 with the register on transistors), swing 18, block benches 11 | met (budget 90 minutes) |
 | S1 | The static bench averaged paths A and B | python/measure.py linearity(): A and B kept apart, DNL in the pairings A-A, B-B, A-B, B-A, INL of both paths against one endpoint line; tests/test_measure.py and tests/test_posts.py plant +-0.7 LSB path offsets (mean would be perfect) and a -0.9 LSB step on one path | planted offsets give DNL 1.4 LSB and a negative least step; the step shows in full | fixed |
 | S2 | Setup and hold of D are promised against CLK but the flow knows only CKD | benches/include/dpins.spice drives every D pin valid only from tsu before to th after each rising CLK edge at the pin (complement outside), tsu = th = 0.6 ns, in every whole-DAC bench; CLK to CKD measured 97 ps (ff_hot) to 193 ps (ss_hot) by timing_phases (runs of 2026-12-22) | the flow (and its setup and hold at CKD) is not built yet; the pin-level figures will be the flow's plus these delays | partly built: the benches drive D at the pin window; the flow's figures are pending |
@@ -26,7 +26,7 @@ table (build/signoff/jujcap/spec/values.csv of that run).
 | R11 | Eq takes part of stage 7's only precharge quarter | benches/blocks/msb_pc.sp: stage 7's own stage buffer drives a unit pair with eq in the least quarter (1.78 ns), residue against a quarter 1 ns longer, all corners with worst-case rppd and caps at ss; row timing_pc7 on jj_timing | residue 22 (tt), 69 (ss_cold), 81 (ss_hot), 57 ppm (ff_hot), budget 100, after pcL was doubled in every unit (251 ppm at ss_hot with one pcL gate) and stage 7 got a shorter eq; window 1.14-1.46 ns; eq residual 0.4-1.3 % (budget 10 %) | met |
 | R12 | Odd and even stages see different reference levels; the two-rate settle read a rate-dependent gain as settling | refbuf_tran: VRT - VRB at the end of each of the four quarters (dv_quarter_lsb); benches/settle.sp reads each half in its own scale (held 0x00 and 0xFF of that half); tests/test_posts.py plants a 0.5 % lower full scale at fclk | quarter spread 0.83-1.02 LSB against 0.05: 5, 3, 5, 3 precharges start per quarter on a 60 pF decap whose buffer is slow against a quarter; the planted gain reads below 0.05 LSB | open for the quarter spread (pending); the settle reading is built |
 | R13 | A step bench under a switching load measured the ripple | benches/stability.sp: both buffers with the ideal array load and eq, run twice with and without a 2 mV step at each pin, overshoot on the difference; tests/faults/refbuf_ring.patch cuts the compensation capacitor | overshoot 3.8-5.0 % at the four corners with the faster loop of 2026-12-23 (0.03-0.15 % before; runs build/w/refbuf/st2), ripple printed apart; the planted ringing copy (CZ about 10 fF) reads 23-41 % and is a fault of the sign-off | met |
-| R14 | The CI budget did not close | CI's log (python/bench_times.py prints every run, the total core-minutes and the longest run); the static ramp at two words per code read through the fitted recursion; the register on transistors only in the tt sfdr run; KLU | see the README's bench times: the run of this change is over 300 core-minutes and its tt sfdr run over 30 minutes | open (pending) |
+| R14 | The CI budget did not close | CI's log (python/bench_times.py prints every run, the total core-minutes and the longest run); the static ramp at two words per code read through the fitted recursion; the register on transistors only in the tt sfdr run; KLU; a shorter lead-in; the share ratio judged once, in the array's configuration | CI of commit 4897a6b on a clean clone (2026-12-23): 597 core-minutes (sfdr 204, static 194, settle 78, latency 75, swing 27, block benches 19), 91 minutes on 8 cores; longest run 44.7 minutes (sfdr at tt, register on transistors); budget 300 core-minutes and 30 minutes | open (pending row ci_budget) |
 | R15 | The eq wires of the two paths differed with four rows | layout/jj_array.tcl: P above N mirrored about the eq line, A and B of a stage side by side, VSS shapes on Metal1 to Metal5 between the tops; benches/blocks/array_share.sp and share_ratio.sp on the extracted array (signoff/array.toml; runs build/w/layout/cut2 of 2026-12-23) | top capacitance 352.3 fF, equal within 0.012 fF over all 36 tops, A against B within 0.008 fF; top-to-top coupling 0.017 fF between share partners and 0.029 fF to the next column (1.5 fF in the first drawing); share error 157 ppm at tt against 161 on the schematic | met for A against B; the share-ratio budget open (pending) |
 | R16 | The reset claims did not hold | comes with the deskew register's reset in the logic issue | - | not built yet (pending) |
 
