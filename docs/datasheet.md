@@ -97,9 +97,10 @@ Whole DAC at each corner (the same run; sfdr bench, 128 period means, tone at bi
 | ss_hot | 50.3 | 41.7 | -52.6 | -53.7 | 50.0 | 5.62 | no value |
 | ff_hot | 52.2 | 47.6 | -52.2 | -75.3 | 50.9 | 8.20 | 52.8 |
 
-At ss_hot the image at fs/2 - fin (-53.7 dBc) and the SNDR (41.7 dB) are about 20 dB and 5 dB worse than at
-the other corners, and than at ss_hot in the run before the reference buffers' change and the screened array
-(-73.8 dBc, 46.7 dB); the cause is not analysed yet. Circuit: the largest spur of the output less an ideal DAC
+At ss_hot the largest spur sits next to the tone (bin 30), the image at fs/2 - fin is -53.7 dBc and the
+SNDR 41.7 dB, about 20 dB and 5 dB worse than at the other corners and than at ss_hot in the run before the
+reference buffers' change and the screened array (-73.8 dBc, 46.7 dB). A spur beside the tone points to a
+slow drift over the record; the cause is not analysed yet. Circuit: the largest spur of the output less an ideal DAC
 of the same codes, against the tone.
 
 Full-scale swing (swing bench): 302 mVpp at tt (+0.05 dB), 317 mVpp at ss_cold, 291 mVpp at ss_hot, 278 mVpp
