@@ -210,7 +210,9 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   51.2 at ff_hot.
 - Cause (ss_hot): the timing group's bench at 400 MHz and ss_hot shows quarters Q0 and Q3 following CLK
   and Q1, Q2 never rising: the clock generator's divide-by-two does not toggle at 400 MHz at that corner.
-  ss_cold: not analysed yet.
+  At ss_cold the same bench (run build/w/lead/tp400, 2026-12-23) gives quarters down to 0.56 ns,
+  overlapping phases and 5 bit errors, and the sfdr bench of the CI run of 4897a6b read 7.1 dBc there:
+  the divider does divide, but not cleanly at a 1.25 ns half period.
 - Fix: none yet (a stretch row; on the pending list).
 
 ## Eq pulse and the last stage's precharge
