@@ -33,9 +33,8 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) python/leafnet.py
 
 .NOTPARALLEL: $(NETLISTS)
 
-# The deskew register: gate netlist (Yosys, typical Liberty) as Verilog and as SPICE, and the RTL
-# compiled for d_cosim.
-logic: build/logic/deskew.spice build/rtl/deskew_cosim.vvp
+# The deskew register: gate netlist (Yosys, typical Liberty) as Verilog and as SPICE.
+logic: build/logic/deskew.spice
 
 build/logic/deskew.v: rtl/jujcap_deskew.sv flow/synth.tcl
 	@mkdir -p build/logic
@@ -43,10 +42,6 @@ build/logic/deskew.v: rtl/jujcap_deskew.sv flow/synth.tcl
 
 build/logic/deskew.spice: build/logic/deskew.v python/v2spice.py
 	$(PYTHON) python/v2spice.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
-
-build/rtl/deskew_cosim.vvp: rtl/jujcap_deskew.sv tb/deskew_cosim.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s deskew_cosim tb/deskew_cosim.sv rtl/jujcap_deskew.sv
 
 # The drawn array: Magic runs the script in build/layout and writes jj_array.gds there. The picture
 # in docs/plots is remade on request (make docs/plots/layout_jj_array.png).

@@ -11,14 +11,13 @@
 .func fs(k) {255*(u(k+0.5)*u(2.5-k) + u(k-5.5)*u(8.5-k) + u(k-12.5)*u(15.5-k) + u(k-18.5)*u(21.5-k))}
 .func lwd(m) {u(m+0.5)*u(47.5-m)*lw(m) + fs(m-48)}
 .func word(n) {lwd(n - 16)}
-.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=0.3n
 
-.include benches/include/dac_rtl.spice
+.include benches/include/dac.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/clock.spice
 .include benches/include/options.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
 .tran 200p {t0 + 98*tck}
 .control

@@ -1,7 +1,6 @@
 * Jujcap settle bench
 
-* One transient runs the word sequence first at fclk/2 (edges 2 tck apart), then at fclk; Icarus in d_cosim
-* cannot be restarted after a reset, so the two rates cannot be two runs.
+* the word sequence at fclk/2 (edges 2 tck apart), then the same words at fclk, in one transient
 .param tck = {1/fclk}
 .param t0 = {3*tck}
 .param tsu = 0.6n th = 0.6n
@@ -13,14 +12,13 @@
 .func sw(m) {255*u(m-0.5)*u(1.5-m) + 128*u(m-2.5)*u(3.5-m) + 127*u(m-3.5)*u(4.5-m) + 255*u(m-4.5)*u(7.5-m)}
 .func sq(j) {sw(floor((j - 12) / 3))}
 .func word(n) {sq(n - nslow*u(n - nslow + 0.5))}
-.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=0.3n
 
-.include benches/include/dac_rtl.spice
+.include benches/include/dac.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/clock2.spice
 .include benches/include/options.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
 .tran 200p {tstop}
 .control

@@ -9,23 +9,8 @@
 .csparam vsup = {vdd}
 .func word(n) {floor(127.5 + 127.5 * sin(2 * pi * 31 * n / 128) + 0.5)}
 
-* The deskew register is on transistors in the run that gives the power row (typical supply, 250 MS/s)
-* and runs as RTL in d_cosim elsewhere, to shorten the other runs.
-.param gates = {(vdd > 1.19) * (vdd < 1.21) * (fclk < 3e8)}
-.csparam gates = {(vdd > 1.19) * (vdd < 1.21) * (fclk < 3e8)}
-.if (gates > 0.5)
-.include build/logic/deskew.spice
-.include spice/array.spice
-.include spice/timing.spice
-.include spice/analog.spice
-.include spice/core.spice
-.include spice/jujcap_dac.spice
+.include benches/include/dac.spice
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
-.else
-.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=0.3n
-.include benches/include/dac_rtl.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
-.endif
 
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
@@ -47,7 +32,6 @@ meas tran vb avg v(ibias) from=$&tfrom to=$&tend
 let pw = -idd * vsup - irt * 0.27 - irb * 0.10 + vb * 50e-6
 let power_mw = pw * 1e3
 echo "power_mw = $&power_mw"
-echo "register_on_transistors = $&gates"
 
 let vout = v(outp) - v(outn)
 wrdata sfdr_wave.txt vout v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b)

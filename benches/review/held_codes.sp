@@ -8,14 +8,13 @@
 
 * 0x00 for 30 words while the references settle, then 0x55, 0xAA, 0xFF and 0x00 again, 14 words each
 .func word(n) {85*u(n - 29.5)*(floor((n - 30)/14) + 1)*u(71.5 - n)}
-.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=0.3n
 
-.include benches/include/dac_rtl.spice
+.include benches/include/dac.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/clock.spice
 .include benches/include/options.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
 .tran 200p {t0 + 87*tck}
 .control

@@ -17,13 +17,12 @@
 .func sw(m) {255*u(m-0.5)*u(1.5-m) + 128*u(m-2.5)*u(3.5-m) + 127*u(m-3.5)*u(4.5-m) + 255*u(m-4.5)*u(7.5-m)}
 .func sq(j) {sw(floor((j - 12) / 3))}
 .func word(n) {sq(n - nslow*u(n - nslow + 0.5))}
-.model deskew_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/deskew_cosim.vvp"] delay=0.3n
 
-.include benches/include/dac_rtl.spice
+.include benches/include/dac.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/options.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_rtl
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
 * stretched CLK from 50 ohm, slow source handing over to the fast one while both are low
 Vclks clkslow 0 pulse(0 {vdd} {t0 - 2*tck - 25p} 50p 50p {tw + 2*tstr - 50p} {2*tck})

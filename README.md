@@ -79,8 +79,8 @@ Two commands do everything on a machine with the tools below:
     make sim     # the whole DAC at the typical corner: prints SFDR, power and full-scale swing
     make test    # what CI runs (.ci/run): netlists, logic, pytest, then signoff run on all four corners
 
-`make sim` takes about 50 minutes (the sfdr run at 250 MS/s with the register on transistors took 45
-minutes at tt in CI). `make test` took 91 minutes on 8 cores in the CI run of commit 4897a6b; its log ends
+`make sim` takes about 26 minutes (the sfdr run at tt took 20.9 minutes and the swing run 5.2, each
+run alone, on 2026-12-23). `make test` took 91 minutes on 8 cores in the CI run of commit 4897a6b; its log ends
 with the time of each simulation, the total core-minutes, the longest run and the pending list. That run's
 minutes of one core, 597 in all, against the budget of 300 (pending row ci_budget):
 
@@ -113,7 +113,7 @@ The design review's recorded runs live outside CI in signoff/review.toml (for ex
 `signoff sim signoff/review.toml held_codes --corner ss_cold --at fclk=2.5e8`), and the path-B skew check
 is benches/review/path_b_skew.patch, applied to a copy of the project before an sfdr run at tt.
 
-Tools used from the machine: ngspice 45 (with d_cosim and Icarus's libvvp), xschem, Magic, Yosys with
+Tools used from the machine: ngspice 45, xschem, Magic, Yosys with
 read_slang, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (pinned in requirements.txt;
 .ci/run installs them in .venv), and the IHP SG13G2 kit under $PDK_ROOT.
 

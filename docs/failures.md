@@ -333,3 +333,17 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Fix: stage -1's PL uses the precharge fork, the precharge forks were widened for 12 um, and the H line
   gate's NMOS went from 5 to 6 um (7 um cut the non-overlap issue but put the A/B out-edge skew at 10.9 ps
   at ss_hot). Edges 55-95 ps, non-overlap 88 ps at ff_hot, skew 9.6 ps at ss_hot.
+
+## Whole-DAC runs slow with any XSPICE instance
+- Symptom: the sfdr run at tt with the register on transistors took 45 minutes, the other sfdr runs 24-27,
+  and trtol or itl4 did not change a single timepoint of them.
+- Cause: the D-pin bridges and the register in d_cosim are XSPICE instances, and with any of them ngspice
+  took 2.2-2.4 times as many Newton iterations over the whole DAC. On 30-word sfdr decks (2026-12-23, one
+  thread each, build/w/ci): at tt 39,645 iterations with the D-pin bridges against 17,984 without; at
+  ss_hot 34,646 with d_cosim and the bridges against 14,252 with the register's gate netlist and no XSPICE.
+  The gate netlist costs about 60 % more per iteration, so it ends 15 % faster than d_cosim at ss_hot and
+  2.4 times faster than the bridged gate netlist at tt.
+- Fix: the D pins are plain B-sources with 50 ps linear edges, their edge count, phase and words computed
+  once as node voltages (ngspice expands nested .func calls in place: with such sources also standing in
+  for the register, ngspice's own code took 36 % of a run's time, against 19 % with them in the D pins
+  alone), and the register is its gate netlist in every whole-DAC bench. d_cosim is no longer used.
