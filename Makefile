@@ -6,6 +6,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export TMPDIR := /tmp
 PYTHON ?= python3
 CONFIG := signoff/jujcap.toml

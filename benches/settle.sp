@@ -18,7 +18,7 @@
 .include benches/include/pins.spice
 .include benches/include/clock2.spice
 .include benches/include/options.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
 .tran 200p {tstop}
 .control

@@ -10,7 +10,7 @@
 .func word(n) {floor(127.5 + 127.5 * sin(2 * pi * 31 * n / 128) + 0.5)}
 
 .include benches/include/dac.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
 .include benches/include/dpins.spice
 .include benches/include/pins.spice

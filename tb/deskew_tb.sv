@@ -6,13 +6,14 @@ module deskew_tb;
   localparam real T = 4.0;                 // 250 MHz
   localparam int WORDS = 2000;             // words driven (fixed seed below)
   logic clk = 1'b0;
+  logic rst_n = 1'b1;
   logic [7:0] din = '0;
   logic [7:0] d;
   int failures = 0, checks = 0;
   logic [7:0] word [0:WORDS+16];           // word[n]: sampled at the rising edge n
   int seed = 32'h4a4a_0001;
 
-  jujcap_deskew dut (.clk(clk), .din(din), .d(d));
+  jujcap_deskew dut (.clk(clk), .rst_n(rst_n), .din(din), .d(d));
 
   always #(T/2) clk = ~clk;
 

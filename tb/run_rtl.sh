@@ -1,25 +1,42 @@
 #!/usr/bin/env bash
-# The rtl bench (command bench of signoff/jujcap.toml): the deskew register's bench on the RTL and on
-# the gate netlist that the transistor benches use (its cells flattened to their Liberty functions).
-# Prints "failures = N", the sum over both runs; exits non-zero when a run does not finish.
+# Jujcap rtl bench
+# The deskew register's word bench and reset test, each on the RTL and on the gate netlist that the
+# transistor benches use (its cells flattened to their Liberty functions). Prints each run's failures and
+# "failures = N", their sum; exits non-zero when a run does not finish.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${SIGNOFF_DIR:-build/rtl}
 mkdir -p "$out"
 lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-iverilog -g2012 -o "$out/rtl.vvp" rtl/jujcap_deskew.sv tb/deskew_tb.sv
-vvp -n "$out/rtl.vvp" > "$out/rtl.log"
+
+# gate netlist as Liberty functions
+echo "rtl bench: flattening build/logic/deskew.v"
 LIB=$lib IN=build/logic/deskew.v OUT="$out/deskew_gl.v" TMPDIR=/tmp yosys -q -l "$out/glsim.log" -c flow/glsim.tcl
-iverilog -g2012 -o "$out/gl.vvp" "$out/deskew_gl.v" tb/deskew_tb.sv
-vvp -n "$out/gl.vvp" > "$out/gl.log"
+
+# four runs
+for bench in deskew_tb deskew_reset_tb; do
+  for view in rtl gl; do
+    src=rtl/jujcap_deskew.sv
+    [ "$view" = gl ] && src="$out/deskew_gl.v"
+    echo "rtl bench: $bench on the $view view"
+    iverilog -g2012 -o "$out/${bench}_$view.vvp" "$src" "tb/$bench.sv"
+    vvp -n "$out/${bench}_$view.vvp" > "$out/${bench}_$view.log"
+  done
+done
+
+# failures of each run, then their sum
 total=0
-for log in "$out/rtl.log" "$out/gl.log"; do
-  n=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$log")
-  checks=$(sed -n 's/^checks = \([0-9]*\)$/\1/p' "$log")
-  if [ -z "$n" ] || [ -z "$checks" ] || [ "$checks" -lt 1000 ]; then
-    echo "rtl bench: $log did not finish" >&2; exit 1
-  fi
-  echo "$(basename "$log" .log)_failures = $n"
-  total=$((total + n))
+for bench in deskew_tb deskew_reset_tb; do
+  for view in rtl gl; do
+    log="$out/${bench}_$view.log"
+    n=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$log")
+    checks=$(sed -n 's/^checks = \([0-9]*\)$/\1/p' "$log")
+    if [ -z "$n" ] || [ -z "$checks" ] || [ "$checks" -lt 1000 ]; then
+      echo "rtl bench: $log did not finish" >&2; exit 1
+    fi
+    name=words; [ "$bench" = deskew_reset_tb ] && name=reset
+    echo "${name}_${view}_failures = $n"
+    total=$((total + n))
+  done
 done
 echo "failures = $total"

@@ -1,4 +1,4 @@
-* Jujcap D-pin sources
+* Jujcap D-pin and RSTN sources
 * The deck defines tck, t0 (rising CLK edge 0 at the pin), tsu, th, nslow (slow edges, 2 tck apart, before
 * the rest) and word(n), the word sampled at edge n.
 * Each D pin carries its bit of word(n) from tsu before edge n to th after it and the complement outside that
@@ -46,3 +46,8 @@ Rdp4 dp_s4 D4 50
 Rdp5 dp_s5 D5 50
 Rdp6 dp_s6 D6 50
 Rdp7 dp_s7 D7 50
+
+* RSTN low from power-up until th after the first CLK edge (t0 - tck, or t0 - 2 tck with slow edges), which
+* loads 0x80, so the register starts known
+Brst rst_s 0 V = vdd*dpramp(1e9*(time - t0 + tck*(1 + u(nslow - 0.5)) - th))
+Rrst rst_s RSTN 50

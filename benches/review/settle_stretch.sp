@@ -22,7 +22,7 @@
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/options.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
 * stretched CLK from 50 ohm, slow source handing over to the fast one while both are low
 Vclks clkslow 0 pulse(0 {vdd} {t0 - 2*tck - 25p} 50p 50p {tw + 2*tstr - 50p} {2*tck})

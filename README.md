@@ -12,7 +12,7 @@ shares its charge first with the previous stage and then with the next, LSB firs
 every clock period and the last stage holds `VRB + (VRT - VRB) code / 256`.
 
 ```
- D[7:0] --> [deskew]  bit k delayed by its stage's half periods (sg13g2_stdcell)
+ D[7:0], RSTN --> [deskew]  bit k delayed by its stage's half periods (sg13g2_stdcell)
              | D0..D7 (one line per stage)
  CLK -50R-> [clkgen]--Q0..Q3, H0..H3 (quarter and bridged phases of 2T)--+
              | CKD (logic clock)                                        |
@@ -113,7 +113,7 @@ The design review's recorded runs live outside CI in signoff/review.toml (for ex
 `signoff sim signoff/review.toml held_codes --corner ss_cold --at fclk=2.5e8`), and the path-B skew check
 is benches/review/path_b_skew.patch, applied to a copy of the project before an sfdr run at tt.
 
-Tools used from the machine: ngspice 45, xschem, Magic, Yosys with
+Tools used from the machine: ngspice 45, xschem, Magic, OpenROAD-flow-scripts ($FLOW_HOME), Yosys with
 read_slang, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (pinned in requirements.txt;
 .ci/run installs them in .venv), and the IHP SG13G2 kit under $PDK_ROOT.
 
@@ -124,8 +124,8 @@ read_slang, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (pin
 | xschem/ | leaf cells as xschem schematics and symbols (netlisted by make into build/xschem/); xschem/gen/ still writes the timing cells |
 | layout/ | jj_array.tcl, the array's Magic script, and png.py for its picture |
 | spice/ | the levels above the leaves, hand-written: array, timing, analog, core, top (`jujcap_dac`) |
-| rtl/, tb/ | the deskew register (SystemVerilog) and its bench; tb/run_rtl.sh is the `rtl` bench |
-| flow/ | Yosys scripts (mapping to sg13g2_stdcell, gate-level flattening for the bench) |
+| rtl/, tb/ | the deskew register (SystemVerilog), its word bench and reset test; tb/run_rtl.sh is the `rtl` bench |
+| flow/ | Yosys scripts (mapping to sg13g2_stdcell, gate-level flattening for the bench) and the register's place-and-route on OpenROAD-flow-scripts; flow/run_flow.sh is the `flow` bench |
 | benches/ | ngspice decks of the locked rows; benches/blocks/ the block benches; benches/review/ the review's recorded runs |
 | python/ | measurements (measure.py) and the benches' post-scripts; leafnet.py and v2spice.py for netlists |
 | tests/ | pytest: measurements on planted cases, post-scripts on behavioural waveforms, configuration |

@@ -16,6 +16,7 @@ figure comes from a model yet.
 | VDD, VSS | supply | 1.08-1.32 V | one supply |
 | CLK | in | CMOS, up to 250 MHz (400 MHz stretch) | from 50 ohm, 50 ps edges; the rising edge samples D |
 | D[7:0] | in | CMOS | offset binary, D7 the MSB; valid from 0.6 ns before to 0.6 ns after each rising CLK edge at the pin (the window every whole-DAC bench drives; see Timing) |
+| RSTN | in | CMOS, low active | synchronous, with the same window as D: while it is low, every register of the deskew register loads mid-scale 0x80 (+0.5 LSB), the half-period ones at the falling edge; each of its outputs is known one whole period after RSTN falls, and the output settles at +0.5 LSB after the latency |
 | VREFT, VREFB | in | 0.27 V / 0.10 V | the array levels themselves; each pin takes its buffer's replica current (about 20 uA, flowing out of the pin) |
 | IBIAS | in | 50 uA into the pin | NMOS diode to VSS, about 0.50 V |
 | OUTP, OUTN | out | CM about 0.30 V | 300 mVpp differential full scale (nominal; 275 mVpp simulated at tt, see Performance) into 2 pF per side and 1 kohm across |
@@ -30,11 +31,23 @@ about 0.79 (linear, unity at DC; it lowers a tone at bin 31 of 128 by about 2.2 
 ## Timing
 
 Latency: a word sampled at rising CLK edge n is on OUTP-OUTN for the period whose output switch closes
-6 periods after that edge (the latency bench's cross-correlation; latency_cycles in the results' run). D must be valid from 0.6 ns before to 0.6 ns after each rising CLK edge
-at the pin: every whole-DAC bench drives D only in that window (the complement outside it). The deskew
-register's own setup and hold (at its clock CKD) come from its flow, which is not built yet; the window
-published at the pin will then be the flow's figures with the CLK-to-CKD delay below added (second
-review, case 2).
+6 periods after that edge (the latency bench's cross-correlation; latency_cycles in the results' run).
+
+D and RSTN are sampled by the deskew register on CKD, the clock generator's copy of CLK. Their setup and
+hold at the CLK pin are the routed register's figures at CKD (flow/run_flow.sh, 4.0 ns, slow and fast
+Liberty with a 5 % derate, the worst of both) with the CLK-to-CKD delay of the table below added: the
+least delay (97 ps, ff_hot) against setup and the greatest (193 ps, ss_hot) against hold. Run:
+`signoff sim signoff/jujcap.toml flow` of 2026-12-23.
+
+| Pin | Setup at CKD (ns) | Hold at CKD (ns) | Setup at CLK (ns) | Hold at CLK (ns) |
+|---|---|---|---|---|
+| D[7:0] | 0.078 | 0.183 | -0.019 | 0.376 |
+| RSTN | 0.373 | 0.046 | 0.275 | 0.239 |
+
+Every whole-DAC bench drives D and RSTN valid from 0.6 ns before to 0.6 ns after each rising CLK edge at
+the pin (the complement of each D bit outside that window), which covers both. The CLK-to-CKD delay was
+simulated with 200 fF on CKD, more than the routed register's one clock buffer, so the delay is slightly
+overstated: the hold figures are safe and the setup figures a little optimistic.
 
 Clock generator and stage buffers alone (benches/blocks/timing_phases.sp, `signoff sim ... timing_phases`
 at each corner, schematic, runs of 2026-12-22 00:10-00:20 UTC):
@@ -115,14 +128,13 @@ Settle: 0.07 LSB at tt and 0.45 LSB at ss_hot.
   counts); the reference level's spread between odd and even quarters; the driver's HD3 and input
   capacitance; the array's output-switch residue.
 - The 400 MS/s stretch row gates nothing; the clock generator does not divide cleanly at 400 MHz at ss.
-- Not built yet: the real-number model, the deskew register's reset and its flow (so its setup and hold at
-  the CLK pin are not published beyond the window above).
+- Not built yet: the real-number model.
 
 ## Blocks
 
 | Block | What | Devices |
 |---|---|---|
-| deskew | SystemVerilog (rtl/), 29 rising/falling-edge registers in sg13g2_stdcell | 35 cells |
+| deskew | SystemVerilog (rtl/), 29 rising/falling-edge registers with a synchronous reset in sg13g2_stdcell | 64 cells |
 | clkgen | input inverter, cross-coupled NOR non-overlap pair with rppd RC, parity latches, four quarter phases Q0-Q3 and four bridged phases H0-H3, CKD | 91 MOS, 2 rppd |
 | stagebuf (x7), stagebuf_7, stagebuf_m1 | per path a bit latch, an rppd delay that ends the eq pulse, NAND and NOR input gates, phase splitters and drivers for SN, EQ, PH, PL and complements | 136 / 140 / 44 MOS, 2 / 2 / 0 rppd |
 | array (drawn) | stages -1..7, paths A/B, sides P/N: 36 units of 296 fF cap_cmim with their transmission gates (pcH and pcL two 3 um gates each), 16 eq gates and 2 off ones at stage -1, a dummy column at each end | 384 x 64.4 um |

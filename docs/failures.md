@@ -347,3 +347,18 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   once as node voltages (ngspice expands nested .func calls in place: with such sources also standing in
   for the register, ngspice's own code took 36 % of a run's time, against 19 % with them in the D pins
   alone), and the register is its gate netlist in every whole-DAC bench. d_cosim is no longer used.
+
+## RSTN misses the falling-edge registers at 250 MHz
+- Symptom: the first routed run of the deskew register (flow/run_flow.sh, 4.0 ns, RSTN and D in the pin
+  window) gave a setup slack of -1.52 ns at the slow corner and -1.44 ns at the fast one, on the paths from
+  rst_n to the five falling-edge registers. Repair could not improve them, and a path from rst_n to the
+  rising-edge registers was left at -0.14 ns behind them.
+- Cause: the falling-edge registers sample rst_n directly. RSTN may change anywhere from 0.6 ns after a
+  rising edge to 0.6 ns before the next, so the falling edge lies inside the interval where it moves, and
+  no placement can time it. A register that catches RSTN as it moves can go metastable at that edge.
+- Fix: the falling-edge registers take their reset from a rising-edge register of rst_n (rst_n_q), and
+  their bit lines are held at 0x80 by rst_n_q from the rising edge that samples RSTN low, so every output
+  is still known within a period of RSTN falling. That hold is not a data path and is left untimed in
+  flow/deskew.sdc. Routed (`signoff sim signoff/jujcap.toml flow`, 2026-12-23): setup slack 0.228 ns,
+  hold 0.156 ns, no violations; the reset test passes on the RTL and the gate netlist with RSTN falling
+  0.7 ns after and 0.7 ns before a rising edge.
