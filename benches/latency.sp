@@ -1,12 +1,12 @@
 * Jujcap latency bench
 
-* After 16 words of code 0 (the reference buffers settle to the array's load): each bit alone pulsed for
-* one word, twice, three words apart so that one pulse falls on each path, bits 0 to 7; then full-scale
-* steps 0 -> 255 -> 0 in runs of 3, 3, 3, 4, 3, 3, 3, 3 words, so that up and down steps fall on both paths.
+* settling words, bit pulses, full-scale steps
+* The pulses are three words apart and the steps come in runs of 3 or 4 words, so that each kind falls on
+* both ping-pong paths.
 .param tck = {1/fclk}
 .param t0 = {3*tck}
 .param tsu = 0.6n th = 0.6n
-.param nslow = 0                        $ one clock rate (D pins: benches/include/dpins.spice)
+.param nslow = 0                        $ one clock rate
 .func lw(m) {u(0.5 - (m - 3*floor(m/3))) * pow(2, floor(m/6))}
 .func fs(k) {255*(u(k+0.5)*u(2.5-k) + u(k-5.5)*u(8.5-k) + u(k-12.5)*u(15.5-k) + u(k-18.5)*u(21.5-k))}
 .func lwd(m) {u(m+0.5)*u(47.5-m)*lw(m) + fs(m-48)}

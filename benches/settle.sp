@@ -1,14 +1,14 @@
 * Jujcap settle bench
 
-* the word sequence at fclk/2 (edges 2 tck apart), then the same words at fclk, in one transient
+* same words at fclk/2, then at fclk
 .param tck = {1/fclk}
 .param t0 = {3*tck}
 .param tsu = 0.6n th = 0.6n
-.param nslow = 44                        $ words at fclk/2; the same 44 words follow at fclk
+.param nslow = 44                        $ words at fclk/2
 .param tstop = {t0 + 2*nslow*tck + (nslow + 8)*tck}
 .csparam tck = {tck}
 .csparam nslow = {nslow}
-* 12 words of 0, runs of three of 0, 255, 0, 128, 127, 255, then 255 held for six words, then 0
+* code runs of three words
 .func sw(m) {255*u(m-0.5)*u(1.5-m) + 128*u(m-2.5)*u(3.5-m) + 127*u(m-3.5)*u(4.5-m) + 255*u(m-4.5)*u(7.5-m)}
 .func sq(j) {sw(floor((j - 12) / 3))}
 .func word(n) {sq(n - nslow*u(n - nslow + 0.5))}

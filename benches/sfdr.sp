@@ -3,7 +3,7 @@
 .param t0 = {3*tck}                     $ rising CLK edge 0, 50% at the pin
 .param tsu = 0.6n th = 0.6n             $ setup and hold of D at the CLK pin
 .param nslow = 0
-.param nwords = 146                     $ 128 in the record, after the latency and warm-up
+.param nwords = 146                     $ warm-up and 128 recorded
 .param tstop = {t0 + nwords*tck}
 .csparam tck = {tck}
 .csparam vsup = {vdd}
@@ -22,7 +22,7 @@ Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_d
 save v(outp) v(outn) v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b) i(vdd) i(vreft) i(vrefb) v(ibias)
 run
 
-* power over the record: the supply, the reference pins and the bias pin
+* power over the record
 let tend = tran1.time[length(tran1.time) - 1]
 let tfrom = tend - 128 * tck
 meas tran idd avg i(vdd) from=$&tfrom to=$&tend

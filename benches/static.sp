@@ -2,11 +2,9 @@
 .include spice/array.spice
 .include benches/include/options.spice
 
-* Word n (even on path A) precharges stage s from quarter boundary 2n+s+2 (stage 7: 2n+s+3) and drives
-* the output from boundary 2n+12 to 2n+14; boundary j is at floor(j/2) TP + (j mod 2)(TW/2 + TSTR).
-* Words 0-5 hold code 255 and words 6-11 code 0: the step lets the post-script fit each path's output
-* recursion. Then every code 0..255 is held for two words, one on each path.
-* TSTR lengthens Q0 and Q2, the precharge quarters of stage 7, for the stretched-precharge check.
+* timing and word codes
+* The lead-in steps from code 255 (words 0-5) to 0 (words 6-11) so that the post-script can fit each path's
+* output recursion. TSTR lengthens Q0 and Q2, the precharge quarters of stage 7.
 .param NLEAD=12 NPER=2 NCODE=256 NWORD={NLEAD + NPER*NCODE}
 .param TSTR=0 TEQ=0.4n TGE=100p
 .param TW={1/fclk} TG=150p TR=50p TP={TW+TSTR}
@@ -19,8 +17,9 @@
 .func worda(x) {2*floor(x/(2*TP))}
 .func wordb(x) {2*floor((x - TP)/(2*TP)) + 1}
 
-* supplies, ideal references, driver gate (the supply node is not called VDD: ngspice replaces a node
-* named like a parameter from token 100 of an instance line on)
+* supplies, ideal references, load
+* The supply node is not called VDD, because ngspice replaces a node named like a parameter from token
+* 100 of an instance line on.
 Vsup VDDA 0 {vdd}
 VSS VSS 0 0
 VRT VRT 0 0.27
@@ -28,7 +27,7 @@ VRB VRB 0 0.10
 COUTP OUTP VSS 80f
 COUTN OUTN VSS 80f
 
-* quarter phases Q0..Q3 and bridged phases H0..H3 of the period 2 TP, 150 ps gaps
+* quarter and bridged phases
 VQ0  Q0  0 PULSE(0 {vdd} {TG/2-TR/2} {TR} {TR} {TW/2+TSTR-TG-TR} {2*TP})
 VQ0B Q0B 0 PULSE({vdd} 0 {TG/2-TR/2} {TR} {TR} {TW/2+TSTR-TG-TR} {2*TP})
 VQ1  Q1  0 PULSE(0 {vdd} {TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TW/2-TG-TR} {2*TP})
@@ -46,13 +45,13 @@ VH2B H2B 0 PULSE({vdd} 0 {TP+TG/2-TR/2} {TR} {TR} {TP-TG-TR} {2*TP})
 VH3  H3  0 PULSE(0 {vdd} {TP+TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TP-TG-TR} {2*TP})
 VH3B H3B 0 PULSE({vdd} 0 {TP+TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TP-TG-TR} {2*TP})
 
-* eq pulses: the first TEQ of each quarter
+* eq pulses
 VE0 E0 0 PULSE(0 {vdd} {TG/2-TR/2} {TR} {TR} {TEQ-TR} {2*TP})
 VE1 E1 0 PULSE(0 {vdd} {TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TEQ-TR} {2*TP})
 VE2 E2 0 PULSE(0 {vdd} {TP+TG/2-TR/2} {TR} {TR} {TEQ-TR} {2*TP})
 VE3 E3 0 PULSE(0 {vdd} {TP+TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TEQ-TR} {2*TP})
 
-* precharge windows after eq: H0..H3 (stages 0-6) and Q0, Q2 (stage 7) starting TEQ + TGE late
+* precharge windows after eq
 VP0 P0 0 PULSE(0 {vdd} {TG/2-TR/2+TEQ+TGE} {TR} {TR} {TP-TG-TR-TEQ-TGE} {2*TP})
 VP1 P1 0 PULSE(0 {vdd} {TW/2+TSTR+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TP-TG-TR-TEQ-TGE} {2*TP})
 VP2 P2 0 PULSE(0 {vdd} {TP+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TP-TG-TR-TEQ-TGE} {2*TP})
@@ -60,7 +59,7 @@ VP3 P3 0 PULSE(0 {vdd} {TP+TW/2+TSTR+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TP-TG-TR-TEQ-
 VR0 R0 0 PULSE(0 {vdd} {TG/2-TR/2+TEQ+TGE} {TR} {TR} {TW/2+TSTR-TG-TR-TEQ-TGE} {2*TP})
 VR2 R2 0 PULSE(0 {vdd} {TP+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TW/2+TSTR-TG-TR-TEQ-TGE} {2*TP})
 
-* bits, each changing at the start of the quarter before its path's precharge window
+* bits, a quarter before precharge
 BBIT_0_A BIT_0_A 0 V = wbit(worda(time - (TW/2+TSTR)), 0)
 BBIT_0_B BIT_0_B 0 V = wbit(wordb(time - (TW/2+TSTR)), 0)
 BBIT_1_A BIT_1_A 0 V = wbit(worda(time - TP), 1)
@@ -78,7 +77,7 @@ BBIT_6_B BIT_6_B 0 V = wbit(wordb(time - (3*TP+TW/2+TSTR)), 6)
 BBIT_7_A BIT_7_A 0 V = wbit(worda(time - (4*TP+TW/2+TSTR)), 7)
 BBIT_7_B BIT_7_B 0 V = wbit(wordb(time - (4*TP+TW/2+TSTR)), 7)
 
-* precharge drives: window and bit (PH) or window and not bit (PL)
+* precharge drives
 .subckt pcdrive WIN BIT PH PHB PL PLB
 BPH  PH  0 V = v(WIN)*v(BIT)
 BPHB PHB 0 V = {vdd} - v(WIN)*v(BIT)
@@ -102,7 +101,7 @@ XD_6_B P2 BIT_6_B PH_6_B PHB_6_B PL_6_B PLB_6_B pcdrive
 XD_7_A R2 BIT_7_A PH_7_A PHB_7_A PL_7_A PLB_7_A pcdrive
 XD_7_B R0 BIT_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B pcdrive
 
-* array: stage k path A shares in Q(k+1), precharges in H(k+2); path B two quarters later
+* array, path B two quarters behind A
 XARR VRT VRB OUTP OUTN
 + Q0 Q0B VSS VDDA H1 H1B
 + Q2 Q2B VSS VDDA H3 H3B
@@ -132,14 +131,14 @@ BE3B E3B 0 V = {vdd} - v(E3)
 set num_threads=1
 save v(OUTP) v(OUTN)
 
-* run without an operating point: the tops float, and the lead-in words settle them
+* Skip the operating point, because the unit tops float. The lead-in words settle them.
 tran 20p $&TSTOP 0 1n uic
 let vd = v(OUTP) - v(OUTN)
 linearize vd
 let dt = time[1] - time[0]
 let nt = length(time)
 
-* write each word's output level, the mean over its output window
+* mean level of each word
 let n = 0
 let bad = 0
 while n < NWORD

@@ -1,11 +1,10 @@
 * Jujcap swing bench
 
-* code 0 for 16 words, then code 255 for 19; python/post_swing.py reads the levels over output periods 12-15
-* and 31-34, where the output recursion has settled
+* code 0, then code 255
 .param tck = {1/fclk}
 .param t0 = {3*tck}
 .param tsu = 0.6n th = 0.6n
-.param nslow = 0                        $ one clock rate (D pins: benches/include/dpins.spice)
+.param nslow = 0                        $ one clock rate
 .csparam tck = {tck}
 .func word(n) {255 * u(n - 15.5)}
 

@@ -1,5 +1,4 @@
-# Map the deskew register to sg13g2_stdcell for the transistor benches (typical Liberty).
-# Run by make as: LIB=<liberty> OUT=<netlist.v> yosys -c flow/synth.tcl
+# Deskew register synthesis
 yosys -import
 read_slang rtl/jujcap_deskew.sv
 hierarchy -check -top jujcap_deskew

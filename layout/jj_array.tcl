@@ -1,13 +1,9 @@
 # jj_array layout
 
-# Magic runs this in build/layout with the kit's magicrc (make layout). Columns 0 and 19 are dummies,
-# and column c holds stage (c-1)/2 - 1, path A for odd c and B for even c. The P row lies above the
-# centre line and the N row is its mirror image below it.
-
 set pitch 19.0
 set columns 20
 
-# Place lines and devices in a column (x from its left edge)
+# x in a column, from its left edge
 set x_ptap 0.4
 set x_nmos 3.6
 set x_nmos_end 6.6
@@ -29,7 +25,7 @@ set lines_p {EQB PLB PHB SNB}
 set x_lines_n {1.05 1.6 2.15 2.7}
 set x_lines_p {12.0 12.55 13.1 13.65}
 
-# Place the P row (y from the centre line outwards)
+# y in the P row, from the centre line (N mirrors it)
 set y_pc 1.6
 set y_share 4.51
 set y_span 6.3
@@ -50,13 +46,13 @@ set y_edge 32.4
 
 proc fmt {v} { return [format %.3f $v] }
 
-# Paint a rectangle in absolute um
+# Paint a rectangle in um
 proc rect {layer x1 y1 x2 y2} {
     box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
     paint $layer
 }
 
-# Paint a rectangle in a row: y counts from the centre line outwards, side 1 is P and -1 is N
+# Paint in a row, side 1 P and -1 N
 proc rrect {side layer x1 y1 x2 y2} {
     if {$side > 0} {
         rect $layer $x1 $y1 $x2 $y2
@@ -65,7 +61,7 @@ proc rrect {side layer x1 y1 x2 y2} {
     }
 }
 
-# Stack vias from metal lo to metal hi at (x, y) of a row
+# Stack vias from metal lo to hi
 proc stack {side x y lo hi} {
     set vias {{} via1 via2 via3 via4}
     for {set m $lo} {$m <= $hi} {incr m} {
@@ -86,11 +82,9 @@ proc label_on {layer x1 y1 x2 y2 name port} {
     if {$port} { port make }
 }
 
-# Draw one diffusion strip of a row, contacts and gates alternating from y0 outwards.
-# A contact is a net name (metal1 stripe across NMOS and PMOS), a gate is {nmos-line pmos-line}
-# where a line is an x to jog to on metal2, or "tie" for a metal1 stub to the well taps.
-# Spans, where given, list for each contact its own {layer x1 x2} pieces in place of the full stripe.
-# Returns the y centre of each contact stripe.
+# Draw one diffusion strip of a row
+# Contacts (net names) and gates ({nmos-line pmos-line}, each an x to jog to on metal2 or "tie")
+# alternate outwards from y0. Spans replace a contact's full stripe by {layer x1 x2} pieces.
 proc strip {side x0 y0 items nmos_range pmos_range {spans {}}} {
     global x_ptap x_ntap
     lassign $nmos_range n1 n2
@@ -160,7 +154,8 @@ proc strip {side x0 y0 items nmos_range pmos_range {spans {}}} {
     return $centres
 }
 
-# Name the unit of a column: stage and path, or "" for a dummy column
+# Name the unit of a column
+# Columns 0 and 19 are dummies, and column c holds stage (c-1)/2 - 1, path A for odd c and B for even c.
 proc unit_of {c} {
     global columns
     if {$c < 1 || $c > $columns - 2} { return "" }
@@ -169,7 +164,7 @@ proc unit_of {c} {
     return [list [expr {$stage < 0 ? "M1" : $stage}] $path]
 }
 
-# Start the cell afresh: a saved jj_array.mag would otherwise be drawn over
+# Start the cell afresh, because Magic would draw over a saved jj_array.mag.
 file delete -force jj_array.mag
 load jj_array -silent
 snap internal
@@ -192,7 +187,7 @@ for {set c 0} {$c < $columns} {incr c} {
     set host [unit_of [expr {$c - 1}]]
     set stage_m1 [expr {$unit ne "" && [lindex $unit 0] eq "M1"}]
 
-    # Run the drive lines up the column, as ports where the unit (or the unit whose share pair is hosted here) has them
+    # Run the drive lines up the column
     array unset port
     foreach name {PH PHB PL PLB} {
         set port($name) [expr {$unit ne "" ? "${name}_[join $unit _]" : ""}]
@@ -223,9 +218,8 @@ for {set c 0} {$c < $columns} {incr c} {
         }
     }
 
-    # Drop the lines to Metal2 under the share tracks and cover them with VSS on Metal3, which also
-    # screens the share risers from the lines beside them. The tracks of one path cross the lines of
-    # the other path here.
+    # Drop the lines to Metal2 under the share tracks
+    # The VSS cover on Metal3 also screens the share risers from the lines beside them.
     foreach side {1 -1} {
         foreach {xa xb xs} {3.1 3.4 0.7 11.2 11.5 14.1} {
             rrect $side metal3 [expr {$x + $xa}] 4.3 [expr {$x + $xb}] [expr {$y_band_end - 0.36}]
@@ -236,7 +230,7 @@ for {set c 0} {$c < $columns} {incr c} {
         }
     }
 
-    # Tie the unused lines to the well taps
+    # Tie unused lines to the taps
     foreach name $lines_n {
         if {$port($name) eq ""} {
             rect metal2 [expr {$x + $x_ptap - 0.15}] [expr {$y_tie - 0.14}] [expr {$line($name) + 0.15}] [expr {$y_tie + 0.14}]
@@ -250,7 +244,7 @@ for {set c 0} {$c < $columns} {incr c} {
         }
     }
 
-    # Draw the well taps and the n-well, and tie them to the rails
+    # Draw well taps and n-well
     rect psd [expr {$x + $x_ptap - 0.27}] [expr {-$y_well + 0.2}] [expr {$x + $x_ptap + 0.27}] [expr {$y_well - 0.2}]
     rect psc [expr {$x + $x_ptap - 0.2}] [expr {-$y_well + 0.27}] [expr {$x + $x_ptap + 0.2}] [expr {$y_well - 0.27}]
     rect nwell [expr {$x + $x_pmos - 0.6}] [expr {-$y_well}] [expr {$x + $x_ntap + 0.6}] $y_well
@@ -265,7 +259,7 @@ for {set c 0} {$c < $columns} {incr c} {
     }
     stack 1 [expr {$x + $x_ntap}] 0 1 4
 
-    # Put the eq switch on the centre line, between the P and N tops (off in stage -1 and the dummies)
+    # Put the eq switch on the centre line
     set nmos [list [expr {$x + $x_nmos}] [expr {$x + $x_nmos_end}]]
     set pmos [list [expr {$x + $x_pmos}] [expr {$x + $x_pmos_end}]]
     set centres [strip 1 $x -0.405 [list T [list $line(EQ) $line(EQB)] T] $nmos $pmos]
@@ -274,7 +268,7 @@ for {set c 0} {$c < $columns} {incr c} {
     foreach side {1 -1} {
         set row [expr {$side > 0 ? "P" : "N"}]
 
-        # Draw the precharge switches, pcH and pcL twice each (the N side takes the inverted bit)
+        # Draw pcH and pcL, two each
         if {$unit eq "" || $stage_m1 || $side > 0} {
             set high [list $line(PH) $line(PHB)]
             set low [list $line(PL) $line(PLB)]
@@ -285,7 +279,7 @@ for {set c 0} {$c < $columns} {incr c} {
         set pc [strip $side $x $y_pc [list T $high VRT $high T $low VRB $low T] $nmos $pmos]
         lassign $pc y_top1 y_vrt_stripe y_top2 y_vrb_stripe y_top3
 
-        # Draw the share pair hosted here, which joins the unit on the left to the one on the right
+        # Draw the hosted share pair
         set pmos_share [list [expr {$x + $x_share_pmos}] [expr {$x + $x_pmos_end}]]
         set nmos_share [list [expr {$x + $x_nmos}] [expr {$x + $x_share_nmos_end}]]
         set first [list $line(SN) $line(SNB)]
@@ -293,9 +287,7 @@ for {set c 0} {$c < $columns} {incr c} {
         if {$c >= $columns - 2} { set second {tie tie} }
 
         # Contact each side of the pair on its own end of the finger, so that no stripe of the left
-        # unit runs beside one of the right unit: the right unit's stripe joins the inner ends, and the
-        # left unit's outer ends meet on a Metal1 span above the strip. One contact an end keeps each
-        # stripe short where it faces the other unit's diffusion across the gate.
+        # unit runs beside one of the right unit.
         lassign $nmos_share n1 n2
         lassign $pmos_share p1 p2
         set outer [list [list ndc [expr {$n1 + 0.07}] [expr {$n1 + 0.37}]] [list metal1 [expr {$n1 + 0.02}] [expr {$n1 + 0.42}]] \
@@ -305,7 +297,7 @@ for {set c 0} {$c < $columns} {incr c} {
         set share [strip $side $x $y_share [list L $first R $second L] $nmos_share $pmos_share [list $outer $inner $outer]]
         lassign $share y_left1 y_right y_left2
 
-        # Place the MIM and bring its top plate down on TopMetal1 and one Metal3 wire to the eq switch
+        # Place the MIM and its top wire
         set xt [expr {$x + $x_top}]
         if {$side > 0} {
             box values [fmt [expr {$x + 0.4}]]um [fmt $y_mim]um [fmt [expr {$x + 0.4}]]um [fmt $y_mim]um
@@ -354,30 +346,28 @@ for {set c 0} {$c < $columns} {incr c} {
         stack $side [expr {$x + $x_vrb}] $y_vrb_stripe 1 3
         rrect $side via3 [expr {$x + $x_vrb - 0.1}] [expr {$y_vrb + 0.9}] [expr {$x + $x_vrb + 0.1}] [expr {$y_vrb + 1.1}]
 
-        # Cap the left unit's two risers with VSS on Metal3, and the far one on Metal4 too. Magic stops
-        # a fringe to a layer only at a shape of that layer, so a ground on one layer does not screen a
-        # riser from a track on the next.
+        # Cap the left unit's risers with VSS on Metal3, and the far one on Metal4 too. Magic stops a
+        # fringe only at a shape of the same layer, so a ground on one layer does not screen the next.
         rrect $side metal3 [expr {$x + 3.1}] [expr {$y_shield - 0.25}] [expr {$x + 4.6}] [expr {$y_shield + 0.2}]
         rrect $side metal3 [expr {$x + 9.6}] $y_span [expr {$x + 11.5}] [expr {$y_span + 0.3}]
         rrect $side metal4 [expr {$x + 9.95}] [expr {$y_span - 0.05}] [expr {$x + 11.15}] [expr {$y_span + 0.3}]
         rrect $side via3 [expr {$x + 10.9}] [expr {$y_span + 0.05}] [expr {$x + 11.1}] [expr {$y_span + 0.25}]
 
-        # Cover the track band with VSS on Metal5, clear of the top's own stack, up to the MIM
+        # Cover the track band with VSS Metal5
         foreach {xa ya xb yb} {0.4 7.6 19.4 9.35  0.4 9.35 6.45 10.75  7.55 9.35 19.4 10.75  0.4 10.55 19.4 10.75} {
             rrect $side metal5 [expr {$x + $xa}] $ya [expr {$x + $xb}] $yb
         }
 
-        # Shield the two share tracks from each other with a VSS wire tied to the tap's Metal5
+        # Shield the share tracks apart
         rrect $side via4 [expr {$x + $x_ptap + 0.2}] [expr {$y_shield - 0.1}] [expr {$x + $x_ptap + 0.4}] [expr {$y_shield + 0.1}]
 
-        # Run each top back on the upper track to the pair that joins it to the stage before, and
-        # ahead on the lower track to its own pair. Every top then has the same wires, on A and B alike.
+        # Run each top back on the upper track and ahead on the lower one, so that every top has the
+        # same wires.
         set x_back [expr {$c == 0 ? $x_left + 0.5 : $x - $pitch + $x_next - 0.15}]
         if {$c < $columns - 1} {
             rrect $side metal4 $x_back [expr {$y_back - 0.15}] [expr {$xt + 0.15}] [expr {$y_back + 0.15}]
 
-            # Lift the ahead track to Metal5 where it crosses the right unit's riser, over a VSS Metal4
-            # plate, and fill the gaps at the track ends with VSS Metal4
+            # Lift the ahead track over the right riser
             set xh [expr {$x + $x_hop}]
             rrect $side metal4 [expr {$xt - 0.25}] [expr {$y_ahead - 0.15}] [expr {$xt + 0.25}] [expr {$y_ahead + 0.15}]
             rrect $side metal5 [expr {$xt - 0.15}] [expr {$y_ahead - 0.15}] [expr {$xh + 0.15}] [expr {$y_ahead + 0.15}]
@@ -392,10 +382,10 @@ for {set c 0} {$c < $columns} {incr c} {
             }
         }
 
-        # End the incoming ahead track on VSS Metal4, in the last column too
+        # End the incoming ahead track
         rrect $side metal4 [expr {$x + 4.4}] [expr {$y_ahead - 0.15}] [expr {$x + 6.4}] $y_shield
 
-        # Join the hosted pair, its left end to the lower track and its right end to the upper one
+        # Join the hosted pair to the tracks
         foreach xs [list $x_previous $x_next] ys [list [list $y_left1 $y_left2] [list $y_right]] yh [list $y_ahead $y_back] {
             set xl [expr {$x + $xs}]
             foreach y $ys {
@@ -405,8 +395,9 @@ for {set c 0} {$c < $columns} {incr c} {
             rrect $side via3 [expr {$xl - 0.1}] [expr {$yh - 0.1}] [expr {$xl + 0.1}] [expr {$yh + 0.1}]
             rrect $side metal4 [expr {$xl - 0.15}] [expr {$yh - 0.15}] [expr {$xl + 0.15}] [expr {$yh + 0.15}]
         }
-        # Join the left unit's NMOS and PMOS ends on the span. The two rows of each side meet on Metal3
-        # (the NMOS side on its riser), so that no Metal1 of the left unit crosses the right unit's row.
+        # Join the left unit's ends on the span
+        # The rows of each side meet on Metal3, so that no Metal1 of the left unit crosses the right
+        # unit's row.
         set xf [expr {$x + $x_previous_far}]
         foreach xv [list [expr {$x + $x_previous}] $xf] {
             rrect $side metal1 [expr {$xv - 0.15}] [expr {$y_left2 - 0.08}] [expr {$xv + 0.15}] [expr {$y_span + 0.15}]
@@ -417,14 +408,13 @@ for {set c 0} {$c < $columns} {incr c} {
         rrect $side metal3 [expr {$xf - 0.15}] [expr {$y_left1 - 0.15}] [expr {$xf + 0.15}] [expr {$y_left2 + 0.15}]
         rrect $side metal1 [expr {$x + $x_previous - 0.15}] [expr {$y_span - 0.15}] [expr {$xf + 0.15}] [expr {$y_span + 0.15}]
 
-        # Cover the left unit's Metal1 span and the right unit's stripe with VSS on Metal2 where the
-        # risers of this column's own top and of the right unit cross them
+        # Cover the crossings with VSS Metal2
         rrect $side metal2 [expr {$x + 3.1}] [expr {$y_span - 0.25}] [expr {$x + 10.8}] [expr {$y_span + 0.6}]
         rrect $side metal2 [expr {$x + 4.45}] [expr {$y_left2 - 0.08}] [expr {$x + 9.0}] $y_span
         rrect $side metal2 [expr {$x + 6.0}] [expr {$y_left1 - 0.15}] [expr {$x + 7.9}] $y_span
         rrect $side via2 [expr {$x + 3.15}] [expr {$y_span - 0.1}] [expr {$x + 3.35}] [expr {$y_span + 0.1}]
 
-        # Screen the right unit's stripe from the left unit's rows and this top's stripe with VSS Metal1
+        # Screen the right unit's stripe
         foreach y [list $y_left1 $y_left2] {
             rrect $side metal1 [expr {$x + 4.42}] [expr {$y - 0.13}] [expr {$x + 9.98}] [expr {$y + 0.13}]
             rrect $side metal1 [expr {$x + 6.85}] [expr {$y - 0.15}] [expr {$x + 7.15}] [expr {$y + 0.15}]
@@ -432,8 +422,7 @@ for {set c 0} {$c < $columns} {incr c} {
         }
         rrect $side metal1 [expr {$x + $x_ptap}] [expr {$y_share - 0.37}] [expr {$x + 10.78}] [expr {$y_share - 0.19}]
 
-        # Cover the outer halves of the right unit's row with VSS pads under the left unit's Metal3,
-        # tied through Metal2 to the cover above
+        # Pad the right unit's row with VSS
         foreach xp [list $x_previous $x_previous_far] {
             set xv [expr {$x + $xp}]
             rrect $side metal1 [expr {$xv - 0.3}] [expr {$y_right - 0.08}] [expr {$xv + 0.3}] [expr {$y_right + 0.08}]
@@ -446,7 +435,7 @@ for {set c 0} {$c < $columns} {incr c} {
         rrect $side metal3 [expr {$x + 9.0}] [expr {$y_left1 - 0.15}] [expr {$x + 9.3}] [expr {$y_shield - 0.1}]
         rrect $side via2 [expr {$x + 9.05}] [expr {$y_right - 0.1}] [expr {$x + 9.25}] [expr {$y_right + 0.1}]
 
-        # Screen this top's last stripe from the left unit's Metal2 with VSS Metal2 on the Metal1 screen
+        # Screen this top's last stripe
         foreach {xa xb} {3.5 6.5 7.5 10.9} {
             set xv [expr {$x + ($xa + $xb) / 2.0}]
             rrect $side metal2 [expr {$x + $xa}] [expr {$y_share - 0.46}] [expr {$x + $xb}] [expr {$y_share - 0.21}]
@@ -459,7 +448,7 @@ for {set c 0} {$c < $columns} {incr c} {
             rrect $side metal4 [expr {$x_left + 0.5}] [expr {$y_ahead - 0.15}] [expr {$x + $x_previous + 0.15}] [expr {$y_ahead + 0.15}]
         }
 
-        # End stage 7's output switches on the output wire, which runs over the last column
+        # End stage 7's output switches
         if {$c >= $columns - 2} {
             rrect $side metal4 [expr {$x + $x_next - 0.15}] [expr {$y_back - 0.15}] [expr {$columns * $pitch + 0.65}] [expr {$y_back + 0.15}]
         }
@@ -467,7 +456,7 @@ for {set c 0} {$c < $columns} {incr c} {
     puts "jj_array: column $c done"
 }
 
-# Draw the buses along the outer edges, the rails on the centre line and the straps at the ends
+# Draw buses, rails and straps
 foreach side {1 -1} {
     rrect $side metal4 $x_left $y_vrb [expr {$x_right}] [expr {$y_vrb + $bus_width}]
     rrect $side metal4 $x_left [expr {$y_shield - 0.15}] $x_right [expr {$y_shield + 0.15}]

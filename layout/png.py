@@ -9,7 +9,7 @@ gds, png = sys.argv[1], sys.argv[2]
 width = int(os.environ.get("PNG_WIDTH", "1600"))
 window = os.environ.get("PNG_WINDOW")
 
-# Load the layout with the kit's layer colours
+# layout with the kit's colours
 view = lay.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
@@ -18,7 +18,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# Frame the whole cell, or a window given in um as x1,y1,x2,y2
+# whole cell, or PNG_WINDOW in um
 if window:
     box = db.DBox(*(float(v) for v in window.split(",")))
 else:

@@ -1,9 +1,4 @@
-"""Print how long each simulation of a signoff run took (review R9: CI's log shows each bench's time).
-
-Usage: python3 python/bench_times.py build/signoff/jujcap
-Each run folder holds run.log.cmd (written when the run starts) and run.log (last written when it ends);
-the time between them is the run's wall time. Prints one line per run and the total per bench.
-"""
+"""Wall time of each simulation of a signoff run."""
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -20,6 +15,7 @@ def main(out):
         if not log.exists():
             print(f"{cmd.parent.parent.name:16s} {cmd.parent.name:40s}  no run.log")
             continue
+        # from the start to the last write of the log
         seconds = log.stat().st_mtime - cmd.stat().st_mtime
         totals[cmd.parent.parent.name] += seconds
         longest = max(longest, (seconds, f"{cmd.parent.parent.name} {cmd.parent.name}"))

@@ -1,17 +1,11 @@
-"""Cut one leaf's .subckt out of an xschem netlist.
-
-xschem writes a schematic's children into its netlist. signoff is given each leaf cell on its own, so
-the leaf's file must hold only its own .subckt; the children come from their own files. Exits non-zero
-when the subcircuit is missing, or when a child's header in this netlist differs from the child's own
-file (its symbol's pin order and its schematic's pin order disagree).
-"""
+"""Cut one leaf's .subckt out of an xschem netlist."""
 import re
 import sys
 from pathlib import Path
 
 
 def subckts(text):
-    """{name: (header line, body text)} for every .subckt in text."""
+    """Header and text of every .subckt, by name."""
     found = {}
     for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)$(.*?)^\.ends\b.*?$", text, re.M | re.S | re.I):
         found[match[1]] = (f".subckt {match[1]}{match[2]}".rstrip(), match[0])
@@ -23,6 +17,7 @@ def main(netlist, cell, out):
     cells = subckts(text)
     if cell not in cells:
         sys.exit(f"leafnet: {netlist} has no .subckt {cell}")
+    # A child's ports here must match its own netlist, or its symbol and schematic disagree.
     for child, (header, _) in cells.items():
         own = Path(out).parent / f"{child}.spice"
         if child != cell and own.exists():

@@ -1,8 +1,4 @@
-"""Jujcap measurements: SFDR and its relatives from coherent points, DNL and INL from a static ramp.
-
-numpy and scipy. The functions take plain arrays; the post-scripts of the benches read the files that
-the decks write and call these.
-"""
+"""Jujcap measurements."""
 import numpy as np
 from scipy import fft, integrate
 
@@ -11,26 +7,20 @@ CODES = 2 ** BITS
 
 
 def tone_codes(points=128, cycles=31, bits=BITS):
-    """The coherent test tone of the specification: code[n] = round(mid + mid sin(2 pi cycles n / points)),
-    mid = (2^bits - 1) / 2, so the codes span 0 .. 2^bits - 1 exactly."""
+    """Codes of the full-scale coherent test tone."""
     mid = (2 ** bits - 1) / 2
     n = np.arange(points)
     return np.rint(mid + mid * np.sin(2 * np.pi * cycles * n / points)).astype(int)
 
 
 def fold(k, points):
-    """The bin where frequency bin k lands after sampling at points per record (0 .. points/2)."""
+    """Bin where bin k lands after sampling."""
     k = k % points
     return min(k, points - k)
 
 
 def spectrum(samples, cycles):
-    """Figures of a coherent record (no window): one tone at bin `cycles` of len(samples).
-
-    Returns a dict in dB: sfdr_dbc (tone against the largest other bin, DC excluded), sndr_db (tone
-    against the sum of all other bins but DC), hd2_dbc, hd3_dbc (folded harmonics), image_dbc (the
-    ping-pong image at fs/2 - fin), spur_bin (where the largest spur is).
-    """
+    """Figures in dB of a coherent record, no window."""
     x = np.asarray(samples, dtype=float)
     points = len(x)
     if points < 8 or not 0 < cycles < points / 2:
@@ -57,12 +47,12 @@ def spectrum(samples, cycles):
         "hd3_dbc": dbc(3 * cycles),
         "image_dbc": dbc(points // 2 - cycles),
         "spur_bin": spur_bin,
-        "tone_rms": np.sqrt(tone) / points,           # rms of the tone, in the samples' unit
+        "tone_rms": np.sqrt(tone) / points,           # in the samples' unit
     }
 
 
 def period_means(t, v, starts, period):
-    """Mean of v(t) over [s, s + period) for each start s, by trapezoids on the simulator's own points."""
+    """Mean of v over one period from each start."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     means = []
@@ -78,7 +68,7 @@ def period_means(t, v, starts, period):
 
 
 def rising_edges(t, v, level):
-    """Times where v crosses level upwards, by linear interpolation."""
+    """Times where v rises through level."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
@@ -86,15 +76,7 @@ def rising_edges(t, v, level):
 
 
 def linearity(level_a, level_b):
-    """Static linearity of a ping-pong DAC from each code's level on path A and on path B.
-
-    Both paths are judged against one common endpoint line (through the mean of the two paths at
-    the lowest and at the highest code), so an offset between the paths counts as INL, and every step
-    between consecutive codes is judged in all four pairings A-A, B-B, A-B and B-A, since the DAC may
-    take code c on one path and c + 1 on the other. Returns a dict: lsb (volts), dnl[pairing] and
-    inl[path] arrays, and the largest magnitudes dnl_lsb, inl_lsb, ab_lsb (largest |A - B|), plus
-    the least step min_step_lsb (negative: not monotonic).
-    """
+    """DNL and INL of a ping-pong DAC from the levels of both paths."""
     a = np.asarray(level_a, dtype=float)
     b = np.asarray(level_b, dtype=float)
     if a.shape != b.shape or a.ndim != 1 or len(a) < 3:
@@ -102,6 +84,7 @@ def linearity(level_a, level_b):
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
         raise ValueError("a level is not a number")
     codes = len(a)
+    # One endpoint line serves both paths, so an offset between them counts as INL.
     lo = (a[0] + b[0]) / 2
     hi = (a[-1] + b[-1]) / 2
     lsb = (hi - lo) / (codes - 1)
@@ -110,6 +93,7 @@ def linearity(level_a, level_b):
     line = lo + lsb * np.arange(codes)
     paths = {"A": a, "B": b}
     inl = {p: (v - line) / lsb for p, v in paths.items()}
+    # steps in all four pairings of paths
     dnl = {p + q: (paths[q][1:] - paths[p][:-1]) / lsb - 1 for p in "AB" for q in "AB"}
     return {
         "lsb": lsb,
@@ -123,13 +107,12 @@ def linearity(level_a, level_b):
 
 
 def falling_edges(t, v, level):
-    """Times where v crosses level downwards, by linear interpolation."""
+    """Times where v falls through level."""
     return rising_edges(t, -np.asarray(v, dtype=float), -level)
 
 
 def read_wrdata(path, vectors):
-    """(t, [v1, v2, ...]) from a file that ngspice's wrdata wrote for `vectors` vectors of one run
-    (columns t v1 t v2 ...). Raises ValueError when the file does not hold that."""
+    """Time and vectors from an ngspice wrdata file."""
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * vectors or len(data) < 10:
         raise ValueError(f"{path} has {data.shape[1]} columns and {len(data)} rows; "
@@ -144,9 +127,7 @@ def read_wrdata(path, vectors):
 
 
 def handovers(t, en_a, en_b, level, closing=True):
-    """Times where stage 7's output switches close (closing=True: an enable rises through level) or
-    open (falling), both paths merged, with the path of each ('A' or 'B'). Raises ValueError unless
-    the two paths alternate."""
+    """Output-switch edges of both paths, which must alternate."""
     edges = rising_edges if closing else falling_edges
     a, b = edges(t, en_a, level), edges(t, en_b, level)
     times = np.concatenate([a, b])
@@ -159,14 +140,12 @@ def handovers(t, en_a, en_b, level, closing=True):
 
 
 def word_index(times, t0, period):
-    """Which clock period each time lies in, counted from rising edge 0 at t0 (floor)."""
+    """Clock period of each time, from edge 0 at t0."""
     return np.floor((np.asarray(times) - t0) / period + 1e-9).astype(int)
 
 
 def fit_recursion(y, first, last):
-    """Fit y[n] = a x + (1 - a) y[n-1] over words first..last (inclusive) of a held code, with its own a
-    and x for even (path A) and odd (path B) words. The words must follow a large step, so that
-    y[n-1] moves. Returns (a_a, a_b, x_a, x_b)."""
+    """Fit the output recursion of each path over a held code after a step."""
     from scipy import optimize
     y = np.asarray(y, dtype=float)
     n = np.arange(first, last + 1)
@@ -187,8 +166,7 @@ def fit_recursion(y, first, last):
 
 
 def unroll_recursion(y, a_a, a_b):
-    """Each word's own level x[n] = (y[n] - (1 - a) y[n-1]) / a, a by the path of word n (even: A).
-    x[0] is not defined and is returned as nan."""
+    """Each word's own level through the output recursion."""
     y = np.asarray(y, dtype=float)
     a = np.where(np.arange(len(y)) % 2 == 1, a_b, a_a)
     x = np.full(len(y), np.nan)
@@ -197,10 +175,7 @@ def unroll_recursion(y, a_a, a_b):
 
 
 def circuit_distortion(samples, codes, cycles):
-    """Largest spur of a record less an ideal DAC of the same codes, against the record's tone (dBc).
-
-    The ideal output is g code + c passed through y[n] = a x[n] + (1 - a) y[n-1], periodic in the
-    record; g, c and a are fitted to the samples by least squares. Returns (dbc, a, residual array)."""
+    """Largest spur against a fitted ideal DAC of the same codes, in dBc."""
     from scipy import optimize
     s = np.asarray(samples, dtype=float)
     k = np.asarray(codes, dtype=float)

@@ -1,11 +1,4 @@
-"""Datasheet plots from a run's files (generated PNGs: docs/plots/*.png are written by this script).
-
-    python3 python/plots.py spectrum RUN_FOLDER docs/plots/sfdr_tt.png [LABEL]  (sfdr_points.txt of an sfdr run)
-    python3 python/plots.py static RUN_FOLDER docs/plots/static_tt.png [LABEL]  (levels.txt of a static run)
-
-Needs matplotlib (requirements-docs.txt; not in CI: `make plots` draws them for the docs). Each plot's title names the run
-folder it was drawn from, or LABEL (which run made it).
-"""
+"""Datasheet plots from a run folder."""
 import sys
 from pathlib import Path
 

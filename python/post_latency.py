@@ -1,21 +1,4 @@
-"""Post-script of the latency bench: latency_wave.txt in the run folder.
-
-Columns (wrdata): v(OUTP) - v(OUTN), stage 7's output-switch enables A and B, then the D pins D0..D7.
-- Codes: the D pins read at each rising CLK edge n (t0 + n T, t0 = 3 T), above vdd/2 = 1.
-- Output: one point per period p, the mean of the differential output over the period that starts where
-  an output switch closes in period p.
-- Latency: the lag L maximising sum_n dc[n] dy[n + L] (dc, dy: first differences of codes and points).
-- Each event gets its own lag, the one of L-1, L, L+1 where sign(dc) (dy[i+c] - dy[i+c-2]) is largest:
-  the output step at that lag less the step two periods before it, which goes between the same two paths,
-  so that an offset between the paths' output levels drops out, even one that drifts along the run. Its
-  path is the path of the output period at that lag. An event is a word whose code differs from the one
-  before while that one did not differ from its own predecessor: the start of a single-bit pulse or of a
-  run. The end of a one-word pulse is left out: it follows its start by one word.
-Prints latency_cycles (L), spread_cycles, events, events_a, events_b and weak_events. spread_cycles is the
-largest minus the least event lag, plus one if any event is weak: its response at its lag is under half
-of a |dc| LSB (a and the LSB taken together from the full-scale steps), so the bit was not seen arriving
-at any lag and the latency is not fixed for it.
-"""
+"""Latency figures from the latency bench."""
 import os
 import sys
 from pathlib import Path
@@ -59,8 +42,7 @@ def main():
         prod = dc[n[ok]] * dy[n[ok] + lag]
         score.append(np.nansum(prod))
     latency = lags[int(np.argmax(score))]
-    # An event is a word whose code differs from the one before while that one did not differ from its own
-    # predecessor: the start of a single-bit pulse or of a full-scale run.
+    # starts of pulses and runs
     events = [i for i in range(10, len(dc))
               if dc[i] != 0 and dc[i - 1] == 0 and i + latency + 1 < len(dy)
               and np.all(np.isfinite(dy[i + latency - 3:i + latency + 2]))]
@@ -68,10 +50,9 @@ def main():
         sys.exit(f"post_latency: only {len(events)} events within the run")
     full = [i for i in events if abs(dc[i]) >= 250]
     lsb = np.nanmedian([abs(dy[i + latency]) / abs(dc[i]) for i in full]) if full else np.nan
-    # The response at lag c is the output step dy[i+c] less the step two periods before, dy[i+c-2], which
-    # goes between the same two paths: an offset between the paths' output levels, even one that drifts
-    # along the run (seen at ss_hot: about 0.3 LSB that a median over the run did not take out, which left
-    # the first one-LSB pulse short of half an LSB), drops out.
+    # Take each response as the output step less the one two periods before, between the same two paths,
+    # so that a drifting offset between the paths drops out. A median over the run left about 0.3 LSB of
+    # it at ss_hot, and the first one-LSB pulse fell short of half an LSB.
     lag_of, weak, on_path = [], 0, {"A": 0, "B": 0}
     for i in events:
         candidates = [latency - 1, latency, latency + 1]

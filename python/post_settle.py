@@ -1,4 +1,4 @@
-"""Settle figures from the two-rate run"""
+"""Settle figures from the two-rate run."""
 import os
 import sys
 from pathlib import Path
@@ -9,14 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 SKIP = 12          # periods of warm-up before words are compared
-NSLOW = 44         # words of each half (benches/settle.sp, nslow)
+NSLOW = 44         # words of each half
 ZERO = (16, 17, 18)      # output periods of held code 0 (words 9..11)
 FULL = (40, 41, 42)      # output periods of held code 255 (words 33..35)
 
 
 def number_words(times, t0, t1, period, shift=0.0):
-    """Word number of each output period: slow half from t0 at 2 periods, fast half from t1. The shift
-    (in periods) moves the edge that counts, 0.5 to take the nearest edge instead of the one before."""
+    """Word number of each output period, shift 0.5 for the nearest edge."""
     slow_part = times < t1 + period / 2
     index = np.where(slow_part, measure.word_index(times + shift * 2 * period, t0, 2 * period),
                      NSLOW + measure.word_index(times + shift * period, t1, period))
@@ -26,7 +25,7 @@ def number_words(times, t0, t1, period, shift=0.0):
 
 
 def compare(index, values, slow_part):
-    """Pair the words of both halves and read each half in its own endpoint scale (its held 0 and 255)."""
+    """Pair the words of both halves, each on its own endpoint scale."""
     slow = {k: v for k, v, s in zip(index.tolist(), values, slow_part) if s}
     fast = {k - NSLOW: v for k, v, s in zip(index.tolist(), values, slow_part) if not s}
     common = sorted(k for k in slow if k in fast and SKIP <= k <= NSLOW)

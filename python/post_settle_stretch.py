@@ -1,4 +1,4 @@
-"""Settle figures of the runs with stage 7's phases stretched"""
+"""Settle figures with stage 7's phases stretched."""
 import os
 import sys
 from pathlib import Path
@@ -11,7 +11,7 @@ from post_settle import NSLOW, compare, number_words, report  # noqa: E402
 
 
 def word_period(folder):
-    """The deck's word period: the one it wrote, or 1/fclk when it wrote none."""
+    """Word period the deck wrote, else 1/fclk."""
     path = folder / "settle_period.txt"
     if not path.exists():
         return 1 / float(os.environ["SIGNOFF_FCLK"])

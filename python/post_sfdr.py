@@ -1,4 +1,4 @@
-"""SFDR post-script"""
+"""SFDR post-script."""
 import os
 import sys
 from pathlib import Path
@@ -19,7 +19,7 @@ def main():
         sys.exit("post_sfdr: SIGNOFF_VDD and SIGNOFF_FCLK must be set")
     period = 1 / fclk
 
-    # one point per period, from each output switch's closing
+    # period means from each hand-over
     try:
         t, (vout, en_a, en_b) = measure.read_wrdata(folder / "sfdr_wave.txt", 3)
         starts, _ = measure.handovers(t, en_a, en_b, vdd / 2)
@@ -33,7 +33,7 @@ def main():
     np.savetxt(folder / "sfdr_points.txt", points, fmt="%.9g")
     print(f"post_sfdr: {POINTS} points from {len(t)} time steps")
 
-    # spectrum of the record
+    # spectrum
     got = measure.spectrum(points, CYCLES)
     for name in ("sfdr_dbc", "sndr_db", "hd2_dbc", "hd3_dbc", "image_dbc"):
         print(f"{name} = {got[name]:.4g}")
@@ -41,8 +41,7 @@ def main():
     print(f"fs_vpp = {np.ptp(points):.6g}")
     print(f"handover_ps = {handover_ps:.4g}")
 
-    # the circuit's own distortion: the record less an ideal DAC of the same codes; the record is
-    # periodic in 128 words, so the codes are aligned by the best circular lag
+    # circuit distortion at the best circular lag
     codes = measure.tone_codes(POINTS, CYCLES)
     best = None
     for lag in range(POINTS):

@@ -8,7 +8,7 @@ fclk = float(os.environ.get("SIGNOFF_FCLK", "250e6"))
 quarter, tstep = 0.5 / fclk, 200e-9
 nominal = 2e-3
 
-# sample both runs at the same phase of every quarter, just before its end
+# both runs just before each quarter end
 print("reading the runs without and with the step")
 flat = np.loadtxt(os.path.join(run, "stability_flat.dat"))
 step = np.loadtxt(os.path.join(run, "stability_step.dat"))
@@ -19,7 +19,7 @@ size = sample(step, 5)[-1] - sample(flat, 5)[-1]
 after = times > tstep
 tail = times > stop - 100e-9
 
-# overshoot of each buffer against its settled step
+# overshoot against the settled step
 results = {}
 for name, column in (("vrt", 1), ("vrb", 3)):
     difference = sample(step, column) - sample(flat, column)
@@ -30,7 +30,7 @@ for name, column in (("vrt", 1), ("vrb", 3)):
     print(f"overshoot_{name}_pct = {results[name]:.3f}")
     print(f"step_{name}_mv = {1000 * final:.4f}")
 
-# ripple of the load alone over the last 20 ns of the run without the step
+# load ripple without the step
 last = flat[flat[:, 0] > flat[-1, 0] - 20e-9]
 ripple = max(np.ptp(last[:, 1]), np.ptp(last[:, 3]))
 print(f"ripple_mv = {1000 * ripple:.3f}")

@@ -1,4 +1,4 @@
-"""Static ramp post-script: DNL, INL and the SFDR of the path mismatch"""
+"""Static ramp post-script."""
 import os
 import sys
 from pathlib import Path
@@ -31,7 +31,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     y = read_words(folder / "words.txt")
 
-    # each word's own level through the output recursion, a fitted per path on the step to code 0
+    # own level of each word
     try:
         a_a, a_b, _, _ = measure.fit_recursion(y, 6, LEAD - 1)
     except ValueError as error:
@@ -49,7 +49,7 @@ def main():
     def worst(step):
         return max((d[step] for d in dnl.values()), key=abs)
 
-    # the bin-31 tone built from the two paths' levels, even words on A
+    # bin-31 tone from both paths
     codes = measure.tone_codes()
     tone = np.where(np.arange(len(codes)) % 2 == 0, level_a[codes], level_b[codes])
 

@@ -1,12 +1,4 @@
-"""Post-script of the swing bench: full-scale swing from swing_wave.txt in the run folder.
-
-The deck writes v(OUTP) - v(OUTN), the output common mode and stage 7's two output-switch enables.
-Each output period starts where an output switch closes; a level is the mean over whole periods. Code 0
-is taken over periods 12-15 after rising CLK edge 0 and code 255 over periods 31-34 (the deck's word
-sequence puts code 0 on words 0-15 and 255 from word 16; the latency is six periods at every corner in
-the latency bench, so periods 31-34 hold code 255 for 9-12 words and the output recursion has settled).
-Prints fs_db (20 log10 of the code-255 minus code-0 level over 0.300 V), fs_vpp_mv and out_cm_mv.
-"""
+"""Full-scale swing from the swing bench."""
 import os
 import sys
 from pathlib import Path
@@ -16,7 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-FULL_SCALE = 0.300                      # V peak-to-peak differential (specification, Conditions)
+FULL_SCALE = 0.300                      # V peak-to-peak differential
+# Periods 31-34 hold code 255 for 9-12 words after the six-period latency, so the recursion has settled.
 ZERO, FULL = range(12, 16), range(31, 35)
 
 

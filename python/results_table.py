@@ -1,13 +1,4 @@
-"""Write the results table of README.md and docs/datasheet.md from a signoff run's values.csv.
-
-    python3 python/results_table.py VALUES_CSV "RUN LABEL" FILE...
-
-For every row of the locked limits (and the project's own rows on whole-DAC benches) it prints the limit,
-the figure at tt, the worst figure over the corners and samples with where it was found, and met or
-missed. A row with no figure is "not built" when no bench of the configuration prints it, and "no value
-in this run" when its bench exists but gave none. The table replaces the text between the markers
-<!-- results-table --> and <!-- /results-table --> in each FILE (generated text: edit this script).
-"""
+"""Results table of the docs from a signoff run's values.csv."""
 import csv
 import sys
 import tomllib

@@ -1,23 +1,17 @@
-"""Write a gate-level Verilog netlist from Yosys as a SPICE subcircuit of sg13g2_stdcell instances.
-
-Usage: python3 python/v2spice.py NETLIST.v CELLS.spice OUT.spice
-The subcircuit takes the module's ports bit by bit (din[3] becomes DIN3), then VDD VSS. Each cell's pin
-order comes from the kit's own SPICE netlist (CELLS.spice). Generated output; exits non-zero on anything
-it cannot read (an unknown cell, an unconnected pin, a construct other than instances and assigns).
-"""
+"""Yosys gate-level Verilog as a SPICE subcircuit of sg13g2_stdcell cells."""
 import re
 import sys
 from pathlib import Path
 
 
 def cell_pins(spice_text):
-    """{cell: [pins]} from the .subckt lines of the kit's cell netlist (continuation lines joined)."""
+    """Pin order of each cell in the kit's netlist."""
     text = re.sub(r"\n\+", " ", spice_text)
     return {m[1]: m[2].split() for m in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)}
 
 
 def net_name(name):
-    """An inner SPICE node name for a Verilog net or bit: '\\g_bit[1].chain [0]' -> 'n_g_bit_1_chain_0'."""
+    """Inner SPICE node of a Verilog net or bit."""
     name = name.strip()
     if name.startswith("\\"):
         name = name[1:]
@@ -26,13 +20,13 @@ def net_name(name):
 
 
 def port_name(bit):
-    """A port bit's SPICE name: 'din[3]' -> 'DIN3', 'clk' -> 'CLK'."""
+    """SPICE name of a port bit, such as DIN3."""
     match = re.fullmatch(r"(\w+)\[(\d+)\]", bit.strip())
     return (match[1] + match[2] if match else bit.strip()).upper()
 
 
 def expand(decls, text):
-    """Bit names of a port or wire declaration list: {'din': ['din[0]', ...]}."""
+    """Bit names of each port and wire."""
     for match in re.finditer(r"^\s*(input|output|wire)\s+(\[(\d+):(\d+)\]\s+)?(\\\S+\s|\w+)\s*;", text, re.M):
         name = match[5].strip()
         if match[2]:
@@ -61,7 +55,7 @@ def main(verilog, cells_spice, out):
     lines = [f"* {top}: gate-level netlist from {verilog} (Yosys, sg13g2_stdcell), written by python/v2spice.py",
              "* Generated file; do not edit.",
              f".subckt {top} " + " ".join(port_name(b) for b in port_bits) + " VDD VSS"]
-    # Port nets keep their upper-case names inside.
+    # port nets keep upper-case names
     rename = {net_name(b): port_name(b) for b in port_bits}
     def node(n):
         n = net_name(n)
@@ -89,7 +83,7 @@ def main(verilog, cells_spice, out):
         sys.exit(f"v2spice: cannot read: {leftover.strip()[:200]}")
     if count == 0:
         sys.exit("v2spice: no cell instances")
-    # An output driven straight by an assign from another net: join it with a zero-volt source.
+    # Join an output that an assign drives from another net with a zero-volt source.
     for dst, src in aliases.items():
         if dst in rename:
             lines.append(f"V_{dst} {rename[dst]} {node(src)} 0")

@@ -1,11 +1,7 @@
 * jj_array, the capacitor array
 
-* Stages -1 (M1) to 7, four units each (paths A and B, sides P and N), each unit on its own line so
-* that every unit draws its own mismatch. Unit tops are T_<stage>_<path>_<side>. The N side takes the
-* inverted bit, so its pcH is driven by PL and its pcL by PH. Stage -1 holds bit 0 on both sides.
-* Every top carries the same devices: one cap_cmim, pcH (2 x tgate), pcL (2 x tgate), its own share pair
-* (2 x tgate_h), the far side of the previous stage's share pair and one side of an eq tgate. Stage -1
-* has off dummies in place of the missing share pair and eq switch.
+* Each unit has its own line so that it draws its own mismatch. The N side takes the inverted bit, so its
+* pcH is driven by PL and its pcL by PH.
 
 .subckt jj_array VRT VRB OUTP OUTN
 + SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A
@@ -28,13 +24,13 @@
 + SN_7_B SNB_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B EQ_7_B EQB_7_B
 + VDD VSS
 
-* stage -1
+* stage -1, bit 0 on both sides
 XU_M1_A_P T_M1_A_P T_0_A_P VRT VRB PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A SN_M1_A SNB_M1_A VDD VSS unit
 XU_M1_A_N T_M1_A_N T_0_A_N VRT VRB PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A SN_M1_A SNB_M1_A VDD VSS unit
 XU_M1_B_P T_M1_B_P T_0_B_P VRT VRB PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B SN_M1_B SNB_M1_B VDD VSS unit
 XU_M1_B_N T_M1_B_N T_0_B_N VRT VRB PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B SN_M1_B SNB_M1_B VDD VSS unit
 
-* stage -1 dummies, off: share pair and eq
+* stage -1 dummies, off
 XDM1a_A_P VRB T_M1_A_P VSS VDD VDD VSS tgate_h
 XDM1b_A_P VRB T_M1_A_P VSS VDD VDD VSS tgate_h
 XDM1a_A_N VRB T_M1_A_N VSS VDD VDD VSS tgate_h
@@ -46,7 +42,7 @@ XDM1b_B_N VRB T_M1_B_N VSS VDD VDD VSS tgate_h
 XDEQ_M1_A T_M1_A_P T_M1_A_N VSS VDD VDD VSS tgate
 XDEQ_M1_B T_M1_B_P T_M1_B_N VSS VDD VDD VSS tgate
 
-* dummy columns at both ends: tops on VRB, every switch off
+* end dummy columns, off
 XC_DL_P VRB VSS cap_cmim w=14e-6 l=14e-6 m=1
 XH1_DL_P VRB VRT VSS VDD VDD VSS tgate
 XH2_DL_P VRB VRT VSS VDD VDD VSS tgate
@@ -126,7 +122,7 @@ XU_6_B_N T_6_B_N T_7_B_N VRT VRB PL_6_B PLB_6_B PH_6_B PHB_6_B SN_6_B SNB_6_B VD
 XEQ_6_A T_6_A_P T_6_A_N EQ_6_A EQB_6_A VDD VSS tgate
 XEQ_6_B T_6_B_P T_6_B_N EQ_6_B EQB_6_B VDD VSS tgate
 
-* stage 7: half of the share pair is the output switch
+* stage 7 with the output switch
 XU_7_A_P T_7_A_P OUTP VRT VRB PH_7_A PHB_7_A PL_7_A PLB_7_A SN_7_A SNB_7_A VDD VSS unit_7
 XU_7_A_N T_7_A_N OUTN VRT VRB PL_7_A PLB_7_A PH_7_A PHB_7_A SN_7_A SNB_7_A VDD VSS unit_7
 XU_7_B_P T_7_B_P OUTP VRT VRB PH_7_B PHB_7_B PL_7_B PLB_7_B SN_7_B SNB_7_B VDD VSS unit_7

@@ -1,7 +1,7 @@
 * jj_core, the analog core
 
-* The supply port is VDDC, not VDD: ngspice 45 replaces a node token named like a parameter (vdd) by
-* its value from token 100 on, and the instance lines of Xtiming and Xarray are longer than that.
+* The supply port is VDDC, because ngspice 45 replaces a node named like a parameter (vdd) by its value
+* from token 100 of a line on, and the instance lines of Xtiming and Xarray are longer than that.
 .subckt jj_core CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD VREFT VREFB IBIAS OUTP OUTN VDDC VSS
 Xtiming CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD
 + SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A

@@ -17,7 +17,7 @@ module deskew_reset_tb;
 
   always #(T/2) clk = ~clk;
 
-  // words 1 ns after each falling edge, unknown until the first release
+  // words, unknown before the first reset
   initial begin
     wait (fall_time >= 0.0);
     repeat (7) @(negedge clk);
@@ -27,8 +27,7 @@ module deskew_reset_tb;
     end
   end
 
-  // rst_n low from power-up, then asserted twice among the words: once 0.7 ns after a rising edge and
-  // once 0.7 ns before one, the ends of the window in which RSTN may move
+  // RSTN at power-up and at both ends of its window
   task automatic hold_low(input int periods, input real after_edge);
     @(posedge clk); #(after_edge);
     rst_n = 1'b0; fall_time = $realtime;
@@ -48,8 +47,7 @@ module deskew_reset_tb;
     $finish;
   end
 
-  // every 0.25 ns from one whole period after the first fall: no unknown bit, and 0x80 once rst_n has
-  // been low for a whole period
+  // no unknown bit, 0x80 a period into reset
   initial begin
     wait (fall_time >= 0.0);
     #(T);

@@ -1,16 +1,14 @@
-// Bench of the deskew register: random words on din, one per period; after each clock edge every
-// d[k] must carry bit k of the word sampled h(k) half periods earlier (h = k+1, and 9 for bit 7), and
-// must not move on the other edge. Prints "failures = N" (N = checks that failed) and "checks = M".
+// Word bench of the deskew register
 `timescale 1ns/1ps
 module deskew_tb;
   localparam real T = 4.0;                 // 250 MHz
-  localparam int WORDS = 2000;             // words driven (fixed seed below)
+  localparam int WORDS = 2000;             // fixed seed
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic [7:0] din = '0;
   logic [7:0] d;
   int failures = 0, checks = 0;
-  logic [7:0] word [0:WORDS+16];           // word[n]: sampled at the rising edge n
+  logic [7:0] word [0:WORDS+16];           // sampled at rising edge n
   int seed = 32'h4a4a_0001;
 
   jujcap_deskew dut (.clk(clk), .rst_n(rst_n), .din(din), .d(d));
@@ -23,23 +21,22 @@ module deskew_tb;
 
   initial begin
     for (int n = 0; n <= WORDS + 16; n++) word[n] = 8'($random(seed));
-    // D changes 1 ns after each falling edge: mid-way, well inside setup and hold of the rising edge.
+    // D changes 1 ns after each falling edge
     for (int n = 0; n <= WORDS + 16; n++) begin
       @(negedge clk); #1.0; din = word[n];
     end
   end
 
-  // Edge e counts half periods: even e = rising edge number e/2, odd e = falling edge after it.
-  // The first rising edge after din = word[0] is rising edge 0.
+  // half periods from rising edge 0
   int e = -1;
   int n;
   initial begin
     @(negedge clk); @(posedge clk);        // rising edge 0 samples word[0]
     e = 0;
     forever begin
-      #(T/4);                              // a quarter period after the edge: all registers settled
+      #(T/4);                              // registers settled
       for (int k = 0; k < 8; k++) begin
-        // d[k] at half-period e holds word n with n*2 + halves(k) <= e < n*2 + halves(k) + 2
+        // word n with 2n + halves(k) <= e < 2n + halves(k) + 2
         n = (e - halves(k)) >>> 1;
         if (e - halves(k) >= 2 && n <= WORDS) begin
           checks++;

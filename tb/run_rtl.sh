@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
 # Jujcap rtl bench
-# The deskew register's word bench and reset test, each on the RTL and on the gate netlist that the
-# transistor benches use (its cells flattened to their Liberty functions). Prints each run's failures and
-# "failures = N", their sum; exits non-zero when a run does not finish.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${SIGNOFF_DIR:-build/rtl}
@@ -13,7 +10,7 @@ lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25
 echo "rtl bench: flattening build/logic/deskew.v"
 LIB=$lib IN=build/logic/deskew.v OUT="$out/deskew_gl.v" TMPDIR=/tmp yosys -q -l "$out/glsim.log" -c flow/glsim.tcl
 
-# four runs
+# both benches on RTL and gates
 for bench in deskew_tb deskew_reset_tb; do
   for view in rtl gl; do
     src=rtl/jujcap_deskew.sv
@@ -24,7 +21,7 @@ for bench in deskew_tb deskew_reset_tb; do
   done
 done
 
-# failures of each run, then their sum
+# failures of each run and sum
 total=0
 for bench in deskew_tb deskew_reset_tb; do
   for view in rtl gl; do

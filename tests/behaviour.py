@@ -1,6 +1,4 @@
-"""A behavioural stand-in for the whole DAC's waveforms, for testing the benches' post-scripts without
-SPICE: words sampled at rising CLK edges, a fixed latency in periods, the output recursion
-y[p] = a x[p-L] + (1-a) y[p-1] held from each output switch's closing, and stage 7's two enables."""
+"""Behavioural stand-in for the whole DAC's waveforms."""
 import numpy as np
 
 STEPS = 40                     # time points per period
@@ -8,14 +6,12 @@ STEPS = 40                     # time points per period
 
 def run(codes, period=4e-9, latency=7, a=0.79, late_bit=None, skew=0.0, vdd=1.2, delay=0.2e-9,
         gap=0.15e-9, lsb=0.0013, path_offset=0.0):
-    """Waveforms (t, vout, en_a, en_b, pins) for the word codes[n] sampled at t0 + n period, t0 = 3 period.
-    late_bit: that bit reaches the array one word late. skew: path B's output switch closes this late.
-    path_offset: path B's output level stands this many LSB above path A's (a number, or one a period)."""
+    """Waveforms of a word sequence, with optional planted faults."""
     codes = np.asarray(codes, dtype=int)
     t0 = 3 * period
-    periods = len(codes)                       # the run ends at t0 + len(codes) periods, as the decks do
+    periods = len(codes)                       # ends as the decks do
     t = np.arange((periods + 3) * STEPS + 1) * period / STEPS
-    # Edges on the time grid, so that the enables cross vdd/2 exactly where the output changes.
+    # edges on the time grid
     delay, gap, skew = (round(v * STEPS / period) * period / STEPS for v in (delay, gap, skew))
     x = codes.astype(float)
     if late_bit is not None:
@@ -46,5 +42,5 @@ def run(codes, period=4e-9, latency=7, a=0.79, late_bit=None, skew=0.0, vdd=1.2,
 
 
 def write(path, t, vectors):
-    """As ngspice's wrdata: a (t, v) column pair for every vector."""
+    """Write vectors as ngspice's wrdata does."""
     np.savetxt(path, np.column_stack([c for v in vectors for c in (t, v)]), fmt="%.9g")

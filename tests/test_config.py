@@ -1,5 +1,4 @@
-"""Consistency of the project's own files: every standard cell that the deskew register's gate netlist
-uses is listed in the sign-off configuration, and the leaf cells that make netlists are the ones listed."""
+"""Consistency of the configuration with the netlists."""
 import re
 import tomllib
 from pathlib import Path

@@ -1,6 +1,4 @@
-"""Generated files are committed with their generators (xschem/gen, spice/gen, benches/gen): running each
-generator again, from the root of a copy of the project's source folders, must give the committed files
-byte for byte, and must touch nothing else."""
+"""Generators reproduce the committed files."""
 import shutil
 import subprocess
 import sys

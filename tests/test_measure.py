@@ -1,5 +1,4 @@
-"""Tests of the measurements on inputs with known answers: a synthetic sine with planted spurs, and
-ramps with planted steps and path offsets."""
+"""Measurements on inputs with known answers."""
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ N, BIN = 128, 31
 
 
 def tone(spurs, amplitude=1.0, phase=0.3):
-    """A coherent sine at BIN plus spurs {bin: dBc}, each with its own phase."""
+    """Coherent sine at BIN plus spurs in dBc."""
     n = np.arange(N)
     x = amplitude * np.sin(2 * np.pi * BIN * n / N + phase)
     for i, (k, dbc) in enumerate(spurs.items()):
@@ -22,7 +21,7 @@ def tone(spurs, amplitude=1.0, phase=0.3):
 
 
 def test_planted_spurs_are_read_back():
-    # HD3 of bin 93 folds to bin 35; the ping-pong image of bin 31 is bin 33; HD2 is bin 62.
+    # HD3 folds to bin 35, image at 33, HD2 at 62
     x = tone({93 % N if 93 < N // 2 else N - 93: -50.0, 33: -60.0, 62: -70.0}) + 0.2  # DC must not count
     got = measure.spectrum(x, BIN)
     assert got["sfdr_dbc"] == pytest.approx(50.0, abs=1e-6)
@@ -44,7 +43,7 @@ def test_amplitude_does_not_matter():
 def test_spur_at_nyquist_counts_once():
     n = np.arange(N)
     x = np.sin(2 * np.pi * BIN * n / N) + 10 ** (-40 / 20) * np.cos(np.pi * n)
-    # Sampled at fs/2, a cosine of amplitude A has mean square A^2, twice a sine's: 3.01 dB more.
+    # A cosine at fs/2 has twice the mean square of a sine, 3.01 dB more.
     assert measure.spectrum(x, BIN)["sfdr_dbc"] == pytest.approx(40.0 - 10 * np.log10(2), abs=1e-6)
 
 
@@ -59,7 +58,7 @@ def test_ideal_8bit_tone():
     codes = measure.tone_codes()
     assert codes.min() == 0 and codes.max() == 255 and len(codes) == N
     got = measure.spectrum(codes, BIN)
-    # Quantisation alone, for this record: the reference the DAC is judged against.
+    # quantisation alone
     assert got["sfdr_dbc"] == pytest.approx(57.44, abs=0.01)
     assert got["sndr_db"] == pytest.approx(49.08, abs=0.01)
 
@@ -97,12 +96,12 @@ def test_planted_step_on_one_path_is_not_averaged_away():
     got = measure.linearity(a, b)
     assert got["dnl"]["AA"][127] == pytest.approx(-0.9 - 0.9 / 255, abs=0.01)
     assert got["dnl_lsb"] >= 0.9          # the mean of the paths would show only -0.45
-    # The mean of the two paths would have passed the 0.5 LSB limit:
+    # the path mean would pass
     assert measure.linearity((a + b) / 2, (a + b) / 2)["dnl_lsb"] < 0.5
 
 
 def test_opposite_path_offsets_show_as_non_monotonic():
-    # Path A 0.7 LSB high, path B 0.7 LSB low: averaging cancels it; code 127 on A lies above 128 on B.
+    # opposite path offsets, 127 on A above 128 on B
     lsb = 0.00133
     a, b = ramp() + 0.7 * lsb, ramp() - 0.7 * lsb
     got = measure.linearity(a, b)

@@ -1,5 +1,4 @@
-"""The benches' post-scripts on planted cases: behavioural waveforms (tests/behaviour.py) and level files
-written here, with known answers."""
+"""Post-scripts on planted cases."""
 import os
 import re
 import subprocess
@@ -28,8 +27,7 @@ def post(script, folder, fclk=2.5e8, vdd=1.2):
 
 
 def latency_codes():
-    """The latency bench's word sequence (benches/latency.sp, lwd): single-bit pulses on both paths, then
-    full-scale steps both ways on both paths."""
+    """Word sequence of the latency bench."""
     words = [0] * 16
     for m in range(48):
         words.append((1 << (m // 6)) if m % 3 == 0 else 0)
@@ -49,8 +47,7 @@ def test_latency_fixed(tmp_path):
 
 
 def test_latency_fixed_with_a_path_offset(tmp_path):
-    # Seen at tt: the paths' output levels differ by a fraction of an LSB; a one-LSB pulse must still be
-    # placed at the latency.
+    # path levels a fraction of an LSB apart, as at tt
     t, vout, a, b, pins = behaviour.run(latency_codes(), path_offset=0.4)
     behaviour.write(tmp_path / "latency_wave.txt", t, [vout, a, b] + pins)
     code, got, err = post("post_latency.py", tmp_path)
@@ -59,9 +56,7 @@ def test_latency_fixed_with_a_path_offset(tmp_path):
 
 
 def test_latency_fixed_with_a_drifting_path_offset(tmp_path):
-    # Seen at ss_hot: an offset between the paths that changes along the run (a median over the run left
-    # about 0.3 LSB on the first one-LSB pulse, which then counted as not seen). Here 0.6 LSB at the start,
-    # falling to 0 by the end.
+    # path offset drifting from 0.6 LSB to 0, as at ss_hot
     n = len(latency_codes())
     offset = 0.6 * (1 - np.arange(n) / n)
     t, vout, a, b, pins = behaviour.run(latency_codes(), path_offset=offset)
@@ -73,7 +68,7 @@ def test_latency_fixed_with_a_drifting_path_offset(tmp_path):
 
 @pytest.mark.parametrize("bit", [0, 3, 7])
 def test_latency_late_bit_is_caught(tmp_path, bit):
-    # Second review of the plan, case 4: one bit one word late must not pass.
+    # one bit a word late
     t, vout, a, b, pins = behaviour.run(latency_codes(), late_bit=bit)
     behaviour.write(tmp_path / "latency_wave.txt", t, [vout, a, b] + pins)
     code, got, err = post("post_latency.py", tmp_path)
@@ -96,8 +91,7 @@ def tone_run(tmp_path, **kw):
 def test_sfdr_of_an_ideal_dac_is_the_quantisation_limit(tmp_path):
     code, got, err = tone_run(tmp_path)
     assert code == 0, err
-    # The output recursion is linear: it filters the 8-bit record (spurs and tone alike, by frequency) and
-    # adds no spur of its own. Expected: the recursion applied to the codes directly.
+    # The recursion is linear and adds no spur, so the record is expected to be the recursion of the codes.
     x = np.array((list(measure.tone_codes()) * 2)[:146], dtype=float)
     y = np.zeros_like(x)
     for i in range(len(x)):
@@ -106,7 +100,7 @@ def test_sfdr_of_an_ideal_dac_is_the_quantisation_limit(tmp_path):
 
 
 def test_sfdr_sees_path_skew(tmp_path):
-    # Review R6: path B's output switch 100 ps late puts an image at fs/2 - fin (bin 33).
+    # path B 100 ps late, image at bin 33
     code, got, err = tone_run(tmp_path, skew=100e-12)
     assert code == 0, err
     assert got["image_dbc"] > -40
@@ -114,8 +108,8 @@ def test_sfdr_sees_path_skew(tmp_path):
 
 
 def test_sfdr_circuit_distortion_sees_a_spur_under_quantisation(tmp_path):
-    # A spur at bin 5, 65 dB under the tone: the quantised tone's own spurs (about 57 dBc) hide it from
-    # sfdr_dbc, and circuit_dbc reads it back.
+    # A spur at bin 5, 65 dB under the tone, hides under the quantised tone's own spurs (about 57 dBc), so
+    # only circuit_dbc reads it back.
     codes = list(measure.tone_codes()) * 2
     t, vout, a, b, _ = behaviour.run(codes[:146])
     amplitude = 127.5 * 0.0013 * 10 ** (-65 / 20)
@@ -126,8 +120,7 @@ def test_sfdr_circuit_distortion_sees_a_spur_under_quantisation(tmp_path):
     assert got["sfdr_dbc"] < 59
     droop = 20 * np.log10(abs(0.79 / (1 - 0.21 * np.exp(-2j * np.pi * 31 / 128))))
     assert got["circuit_dbc"] == pytest.approx(65 + droop, abs=0.5)
-    # The behavioural output steps on a time point, so each period mean takes half a time step of the
-    # next word, and the fitted a reads about 0.80 for 0.79.
+    # Each period mean takes half a time step of the next word, so the fitted a reads about 0.80.
     assert got["recursion_a"] == pytest.approx(0.79, abs=0.02)
 
 
@@ -138,8 +131,7 @@ def test_sfdr_circuit_distortion_of_an_ideal_dac(tmp_path):
 
 
 def static_words(path, level_a, level_b, a_a=0.77, a_b=0.78):
-    """The static bench's words.txt for given code levels: words 0-5 at code 255, 6-11 at code 0, then
-    every code on path A and then path B, through the output recursion with its own a per path."""
+    """Static bench words.txt for given levels."""
     x = [level_a[255], level_b[255]] * 3 + [level_a[0], level_b[0]] * 3
     for c in range(256):
         x += [level_a[c], level_b[c]]
@@ -152,7 +144,7 @@ def static_words(path, level_a, level_b, a_a=0.77, a_b=0.78):
 
 
 def test_static_paths_kept_apart(tmp_path):
-    # A 0.7 LSB high, B 0.7 LSB low: their mean would be perfect.
+    # opposite path offsets, perfect mean
     c = np.arange(256)
     lsb = 0.00133
     static_words(tmp_path / "words.txt", -0.17 + lsb * (c + 0.7), -0.17 + lsb * (c - 0.7))
@@ -166,7 +158,7 @@ def test_static_paths_kept_apart(tmp_path):
 
 
 def test_static_path_gain_mismatch_sets_the_image(tmp_path):
-    # Path B 0.5% low in gain: the bin-31 tone built from the levels shows its image at fs/2 - fin.
+    # path B gain 0.5% low, image at fs/2 - fin
     c = np.arange(256)
     lsb = 0.00133
     level_a = lsb * (c - 127.5)
@@ -197,15 +189,13 @@ def test_static_refuses_an_unreadable_line(tmp_path):
 
 
 def settle_codes():
-    """One half of the settle bench's sequence (benches/settle.sp, sq)."""
+    """One half of the settle bench's sequence."""
     runs = [0, 255, 0, 128, 127, 255]
     return [0] * 12 + [c for c in runs for _ in range(3)] + [255] * 6 + [0] * 8
 
 
 def settle_wave(path, a_fast=0.79, period=4e-9, lsb_fast=0.0013):
-    """The settle bench's two-rate waveform from two behavioural runs: the sequence at 2 T from t0 = 3 T,
-    then again at T from t1 = t0 + 2 * 44 T, joined at t1 + T/2. a_fast below a stands for a last stage
-    that has not settled at the fast rate, lsb_fast for a gain that differs with the rate."""
+    """Two-rate settle waveform from two behavioural runs."""
     codes = settle_codes()
     t1 = 3 * period + 2 * len(codes) * period
     ts, vs, as_, bs, _ = behaviour.run(codes + [0], period=2 * period)
@@ -228,7 +218,7 @@ def test_settle_same_recursion_at_both_rates(tmp_path):
 
 
 def test_settle_unsettled_fast_half_is_seen(tmp_path):
-    # A last stage that reaches only 99% of its step at fclk: its full-scale words differ by about 1.6 LSB.
+    # last stage at 99% of its step, about 1.6 LSB
     settle_wave(tmp_path / "settle_wave.txt", a_fast=0.79 * 0.99)
     code, got, err = post("post_settle.py", tmp_path)
     assert code == 0, err
@@ -236,8 +226,7 @@ def test_settle_unsettled_fast_half_is_seen(tmp_path):
 
 
 def test_settle_rate_dependent_gain_is_not_settling(tmp_path):
-    # A full scale 0.5% lower at fclk (reference droop) moves code 255 by 1.3 LSB, but each half is read
-    # in its own scale.
+    # full scale 0.5% lower at fclk, each half on its own scale
     settle_wave(tmp_path / "settle_wave.txt", lsb_fast=0.0013 * 0.995)
     code, got, err = post("post_settle.py", tmp_path)
     assert code == 0, err
@@ -250,7 +239,7 @@ def test_settle_missing_file_fails(tmp_path):
 
 
 def test_settle_post_and_deck_agree_on_the_halves():
-    # post_settle.py cannot read the deck's parameters; both must name the same number of words a half.
+    # same words a half in deck and post-script
     deck = (ROOT / "benches" / "settle.sp").read_text()
     nslow = int(re.search(r"^\.param nslow = (\d+)", deck, re.M).group(1))
     post_text = (ROOT / "python" / "post_settle.py").read_text()

@@ -1,8 +1,4 @@
-* Top-plate capacitance of every unit of jj_array
-* Every switch is off and every net but the top under test is held at AC ground (1 nF), so 1 A of AC
-* driven into that top gives its whole capacitance as C = Im(1/V) / w: the MIM, the switch junctions and
-* every wire capacitance, couplings to the neighbours included. 1 Mohm sets each top at the array's
-* mid level for the junctions, far below the off switches' leakage resistance, and adds no imaginary part.
+* Top-plate capacitance of jj_array
 .include spice/array.spice
 
 Vsup VDDA 0 {vdd}
@@ -13,7 +9,7 @@ VMID VMID 0 0.185
 COUTP OUTP VSS 1n
 COUTN OUTN VSS 1n
 
-* every switch off: NMOS gates low, PMOS gates high
+* every switch off
 Xarr VRT VRB OUTP OUTN
 + 0 VDDA 0 VDDA 0 VDDA
 + 0 VDDA 0 VDDA 0 VDDA
@@ -35,7 +31,9 @@ Xarr VRT VRB OUTP OUTN
 + 0 VDDA 0 VDDA 0 VDDA 0 VDDA
 + VDDA VSS jj_array
 
-* a test source, a 1 nF hold and a bias resistor on each top
+* test source, AC hold and bias per top
+* Each top sits at the mid level through 1 Mohm, far below the off switches' leakage resistance, and every
+* top but the one under test is held at AC ground by its 1 nF.
 It_m1_a_p 0 xarr.t_m1_a_p DC 0 AC 0
 Ct_m1_a_p xarr.t_m1_a_p 0 1n
 Rt_m1_a_p xarr.t_m1_a_p VMID 1meg
@@ -150,7 +148,7 @@ set num_threads=1
 set spread = 0
 set abmax = 0
 
-* measure each top, then compare stages within a path and side, and A with B within a stage
+* each top alone, C = Im(1/V) / w
 foreach side p n
   set lo_a = 1e6
   set hi_a = 0

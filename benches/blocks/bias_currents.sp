@@ -1,4 +1,4 @@
-* bias_currents: currents set by the bias block, 50 uA into IBIAS
+* Bias block currents
 .include spice/analog.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -15,7 +15,7 @@ Rx outp outn 1k
 set num_threads=1
 op
 
-* each current as a ratio to its target
+* ratios to the targets
 let r_ibd = @n.xana.xbias.xnd.nsg13_lv_nmos[ids]/50e-6
 let r_ibt = @n.xana.xbias.xnt.nsg13_lv_nmos[ids]/20e-6
 let r_ibb = @n.xana.xbias.xnb.nsg13_lv_nmos[ids]/20e-6
@@ -39,7 +39,7 @@ echo "ratio_vrb_follower = $&r_vrb_m1"
 echo "ratio_vrb_cascode = $&r_vrb_md"
 echo "ratio_vrb_replica = $&r_vrb_rep"
 
-* power of the analog part
+* analog power
 let p_total = 1000*v(vdd)*(-i(vdd))
 echo "power_analog_mw = $&p_total"
 .endc

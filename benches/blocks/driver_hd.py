@@ -1,5 +1,4 @@
-"""Post-script of driver_hd: coherent FFT of the differential output over one record of 128 samples at
-fclk (tone in bin 31), resampled 8x so that harmonics do not alias; gain at the tone; least tail Vsd."""
+"""Driver distortion from the driver_hd waveforms."""
 import os
 import numpy as np
 
@@ -9,7 +8,7 @@ vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 d = np.loadtxt(os.path.join(run, "driver_hd.dat"))
 t, vp, vn, sp, sn = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
 t0, period = 40e-9, 128 / fclk
-n = 1024                                    # 8 points per clock period: bins up to 4 fclk
+n = 1024                                    # 8 points a period, so harmonics do not alias
 ts = t0 + np.arange(n) * period / n
 y = np.interp(ts, t, vp - vn)
 spec = np.abs(np.fft.rfft(y)) / n * 2

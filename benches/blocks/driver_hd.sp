@@ -1,9 +1,6 @@
-* driver_hd: output driver alone (review R4). Full-scale tone over VRB..VRT, load 2 pF per side and 1 kohm across.
-* Prints the operating point (tail Vsd, output CM, tail current, power), the input capacitance (AC) and the
-* gain at low frequency; the transient goes to driver_hd.dat for benches/blocks/driver_hd.py (gain, HD2, HD3,
-* least tail Vsd over the tone).
-* Tone: bin 31 of 128 at fclk (60.5 MHz at 250 MS/s), each input 0.185 V +- 85 mV, so the gates span
-* VRB..VRT = 0.10..0.27 V in antiphase (0.34 V peak-to-peak differential, the array's full scale).
+* Output driver distortion
+
+* full-scale tone at bin 31, VRB..VRT on each gate
 .param vcm=0.185 vpk=0.085 fin={31/128*fclk}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -14,7 +11,7 @@ Xdut inp inn outp outn ib vdd vss driver
 Cp outp vss 2p
 Cn outn vss 2p
 Rx outp outn 1k
-* the clock rate as a node, for the control block
+* clock rate as a node
 Vfk fk 0 {fclk}
 Rfk fk 0 1G
 .control
@@ -35,7 +32,7 @@ ac lin 1 1e5 1e5
 let gain_dc = mag(v(outp) - v(outn))
 echo "gain_dc = $&gain_dc"
 ac lin 1 60.5e6 60.5e6
-* the array node sees INP driven as one half of a differential signal: Cin = Im(Y)/w per side
+* Each input carries half of the differential AC drive, so Cin per side is Im(Y)/w over 0.5.
 let cin_ff = 1e15*imag(-i(vip))/(2*pi*60.5e6*0.5)
 echo "cin_ff = $&cin_ff"
 tran 10p $tstopv 40n 20p

@@ -1,11 +1,7 @@
-* msb_pc: stage 7 eq and precharge
+* Stage 7 eq and precharge
 
-* Two stage-7 buffers (path A) each drive a P and N pair of unit_7 with its eq switch. Both pairs start
-* at the references' extremes (P at VRT, N at VRB, set by ideal switches that open first). The bit latch
-* stays closed and holds 1, its DC state, so after eq P precharges back to VRT through pcH and N to VRB
-* through pcL. The second buffer's quarter is
-* 1 ns longer: each top is read 0.2 ns after its own precharge ends, so the difference of the two pairs
-* is the settling residue of the real window, what eq leaves of the quarter.
+* The second buffer's quarter is 1 ns longer, so the difference between the two pairs, each read 0.2 ns
+* after its own window, is the settling residue of the real window.
 .param TW={1/fclk} TG=220p TR=50p TST=1n T1=1n
 .csparam T1={T1}
 .csparam TST={TST}
@@ -16,7 +12,7 @@ VRT VRT 0 0.27
 VRB VRB 0 0.10
 VMID VMID 0 0.185
 
-* start: P at VRT and N at VRB
+* start with P at VRT, N at VRB
 VRS RS 0 PWL(0 {vdd} {T1-5p} {vdd} {T1} 0)
 .model SWI sw(vt={vdd/2} vh=0 ron=100 roff=1e15)
 SIP TP VRT RS 0 SWI
@@ -24,13 +20,13 @@ SIN TN VRB RS 0 SWI
 SIPS TPS VRT RS 0 SWI
 SINS TNS VRB RS 0 SWI
 
-* precharge quarter (about the clkgen's least, 1.78 ns) and the stretched one
+* least clkgen quarter and a stretched one
 VQP QP 0 PWL(0 0 {T1+TG/2-TR/2} 0 {T1+TG/2+TR/2} {vdd} {T1+TW/2-TG/2-TR/2} {vdd} {T1+TW/2-TG/2+TR/2} 0)
 VQPS QPS 0 PWL(0 0 {T1+TG/2-TR/2} 0 {T1+TG/2+TR/2} {vdd} {T1+TW/2-TG/2-TR/2+TST} {vdd} {T1+TW/2-TG/2+TR/2+TST} 0)
 XBUF 0 QP 0 0 0 0 0 SN SNB PH PHB PL PLB EQ EQB SN_B SNB_B PH_B PHB_B PL_B PLB_B EQ_B EQB_B VDD VSS stagebuf_7
 XBUFS 0 QPS 0 0 0 0 0 SNS SNBS PHS PHBS PLS PLBS EQS EQBS SNS_B SNBS_B PHS_B PHBS_B PLS_B PLBS_B EQS_B EQBS_B VDD VSS stagebuf_7
 
-* each pair with every device the array hangs on a stage-7 top
+* pairs with the array's top loading
 XUP TP VMID VRT VRB PH PHB PL PLB VSS VDD VDD VSS unit_7
 XUN TN VMID VRT VRB PL PLB PH PHB VSS VDD VDD VSS unit_7
 XDPa VMID TP VSS VDD VDD VSS tgate_h
@@ -53,7 +49,7 @@ let tstop = T1 + TST + 3n
 tran 2p $&tstop 0 10p
 let half = vsup/2
 
-* eq residual at the end of eq, against the start
+* eq residual
 meas tran te when v(EQ)=$&half fall=1
 meas tran tpc when v(PH)=$&half rise=1
 meas tran tend when v(PH)=$&half fall=1
@@ -65,7 +61,7 @@ meas tran vpe find v(TP) at=$&tm
 meas tran vne find v(TN) at=$&tm
 let eq_res = 100*abs(vpe - vne)/abs(vpa - vna)
 
-* precharge residue, each pair read 0.2 ns after its own window
+* precharge residue
 let tr1 = tend + 0.2n
 let tr2 = tends + 0.2n
 meas tran vp find v(TP) at=$&tr1

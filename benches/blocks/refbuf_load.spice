@@ -1,7 +1,7 @@
-* refbuf_load.spice: ideal array load on VRT and VRB
+* Ideal array load on VRT and VRB
 
-* One unit: 296 fF with its precharge switches to VRT or VRB (by its bit) and its share switch to the
-* next stage. Switches are conductances V(ctl)/R driven by 0..1 V phases, so their edges are smooth.
+* one unit with ideal switches
+* The switches are conductances V(ctl)/R on 0..1 V phases, so their edges are smooth.
 .subckt refbuf_iunit TOP NEXT VRT VRB PC SN bit=0 rpc=1k rsh=1k load=1
 C1 TOP 0 296f
 Rlk TOP VRB 1T
@@ -10,9 +10,7 @@ Bl TOP VRB I = {load*(1-bit)/rpc} * V(PC) * V(TOP,VRB)
 Bs TOP NEXT I = {load/rsh} * V(SN) * V(TOP,NEXT)
 .ends refbuf_iunit
 
-* Phases of the period 2T, 0..1 V: Qi quarters (share), Hi = Qi + gap + Q(i+1) (stage 7 out), Ei the eq
-* pulse at the start of a precharge, Pi precharge over two quarters and Ri stage 7's precharge over one,
-* both starting teq + tgap after the quarter.
+* phases of the period 2T, 0..1 V
 .subckt refbuf_phases Q0 Q1 Q2 Q3 H0 H1 H2 H3 E0 E1 E2 E3 P0 P1 P2 P3 R0 R1 R2 R3
 + q=2n gap=0.1n tedge=50p teq=0.4n tgap=75p
 .param tpc={teq+tgap}
@@ -38,11 +36,8 @@ Vr2 R2 0 pulse(0 1 {2*q+gap/2+tpc} {tedge} {tedge} {q-gap-tedge-tpc} {4*q})
 Vr3 R3 0 pulse(0 1 {3*q+gap/2+tpc} {tedge} {tedge} {q-gap-tedge-tpc} {4*q})
 .ends refbuf_phases
 
-* The 36 units (stages -1..7, paths A and B, sides P and N) and the 16 eq switches of stages 0..7.
-* P side: bit 1 precharges to VRT; N side takes the inverted bit; stage -1 goes to VRB on both sides.
-* Path A stage k: sn in Q(k+1), eq and pc from Q(k+2); stage 7: out in H0, eq and pc in Q2. Path B: +2.
-* Switch resistances from the budgets: pc 1 kohm, stage 7's pc 0.36 kohm, share and out 1 kohm, eq
-* 1.2 kohm. load = 0 opens every switch.
+* 36 units and 16 eq switches
+* The switch resistances are the budgets (stage 7 precharge 0.36 kohm). Setting load = 0 opens every switch.
 .subckt refbuf_iarray VRT VRB AOP AON Q0 Q1 Q2 Q3 H0 H1 H2 H3 E0 E1 E2 E3 P0 P1 P2 P3 R0 R1 R2 R3
 + code=0 rpc=1k rpc7=0.36k rsh=1k req=1.2k load=1
 .param b0 = {floor(code/1) - 2*floor(code/2)}
@@ -98,7 +93,7 @@ xu_5_B_N T_5_B_N T_6_B_N VRT VRB P1 Q0 refbuf_iunit bit={(1-b5)} rpc={rpc} rsh={
 xu_6_B_N T_6_B_N T_7_B_N VRT VRB P2 Q1 refbuf_iunit bit={(1-b6)} rpc={rpc} rsh={rsh} load={load}
 xu_7_B_N T_7_B_N AON VRT VRB R0 H2 refbuf_iunit bit={(1-b7)} rpc={rpc7} rsh={rsh} load={load}
 
-* eq switches, P top to N top of each stage and path
+* eq switches
 Beq_0_A T_0_A_P T_0_A_N I = {load/req} * V(E2) * V(T_0_A_P,T_0_A_N)
 Beq_1_A T_1_A_P T_1_A_N I = {load/req} * V(E3) * V(T_1_A_P,T_1_A_N)
 Beq_2_A T_2_A_P T_2_A_N I = {load/req} * V(E0) * V(T_2_A_P,T_2_A_N)

@@ -11,7 +11,7 @@ codes = (0, 85, 170, 255)
 
 
 def levels(name):
-    """VRT and VRB at each quarter end of the last 20 periods, as arrays [cycle, quarter]."""
+    """VRT and VRB at the quarter ends of the last cycles."""
     data = np.loadtxt(os.path.join(run, f"refbuf_tran_{name}.dat"))
     t, vrt, vrb = data[:, 0], data[:, 1], data[:, 3]
     cycles = 10
@@ -21,7 +21,7 @@ def levels(name):
     return np.interp(ends, t, vrt).reshape(shape), np.interp(ends, t, vrb).reshape(shape)
 
 
-# read each held code
+# held codes
 print("reading the idle run and the four held codes")
 idle = np.loadtxt(os.path.join(run, "refbuf_tran_idle.dat"))
 vrt_idle, vrb_idle = idle[-1, 1], idle[-1, 3]
@@ -29,28 +29,28 @@ top, bottom = {}, {}
 for code in codes:
     top[code], bottom[code] = levels(code)
 
-# mean level at each quarter end, per code
+# mean level per quarter end
 top_q = np.array([top[c].mean(axis=0) for c in codes])
 bottom_q = np.array([bottom[c].mean(axis=0) for c in codes])
 dv_q = top_q - bottom_q
 
-# code-dependent part: spread over the codes at each quarter end, worst quarter
+# code-dependent part
 code_part = (dv_q.max(axis=0) - dv_q.min(axis=0)).max()
 print(f"dv_code_lsb = {code_part / lsb:.4f}")
 print(f"err_vrt_lsb = {(top_q.max(axis=0) - top_q.min(axis=0)).max() / lsb:.4f}")
 print(f"err_vrb_lsb = {(bottom_q.max(axis=0) - bottom_q.min(axis=0)).max() / lsb:.4f}")
 
-# odd against even stages: spread over the four quarter ends, worst code
+# odd against even quarters
 quarter_part = (dv_q.max(axis=1) - dv_q.min(axis=1)).max()
 print(f"dv_quarter_lsb = {quarter_part / lsb:.4f}")
 
-# spread of the mean VRT - VRB over the codes, and the load's mean droop
+# spread and droop of VRT - VRB
 means = dv_q.mean(axis=1)
 print(f"dv_spread_mv = {1000 * (means.max() - means.min()):.4f}")
 print(f"dv_idle_mv = {1000 * (vrt_idle - vrb_idle):.3f}")
 print(f"dv_droop_mv = {1000 * ((vrt_idle - vrb_idle) - means.mean()):.3f}")
 
-# drift over the measured cycles, to show that the run has settled
+# drift over the measured cycles
 drift = max(abs((top[c][-1] - bottom[c][-1]) - (top[c][0] - bottom[c][0])).max() for c in codes)
 print(f"dv_drift_lsb = {drift / lsb:.4f}")
 for code in codes:

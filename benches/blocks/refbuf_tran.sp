@@ -1,4 +1,4 @@
-* refbuf_tran: reference buffers under the array load
+* Reference buffers under the array load
 .include benches/blocks/refbuf_load.spice
 .param code=0 load=1 iavg=0
 Vdd vdd 0 {vdd}
@@ -10,27 +10,27 @@ Ibb ibb vss 20u
 Xrt vreft vrt ibt vdd vss refbuf
 Xrb vrefb vrb ibb vdd vss refbuf
 
-* mean array load, for the saturation check only
+* mean load, saturation check only
 Ilt vrt vss {iavg*55e-6}
 Ilb vss vrb {iavg*52e-6}
 
-* phases and the ideal array with eq
+* phases and ideal array load
 Xph q0 q1 q2 q3 h0 h1 h2 h3 e0 e1 e2 e3 p0 p1 p2 p3 r0 r1 r2 r3 refbuf_phases q={0.5/fclk}
 Xarr vrt vrb aop aon q0 q1 q2 q3 h0 h1 h2 h3 e0 e1 e2 e3 p0 p1 p2 p3 r0 r1 r2 r3 refbuf_iarray
 + code={code} load={load}
 
-* driver gates on the array outputs
+* driver gates
 Cop aop vss 80f
 Con aon vss 80f
 
-* clock rate as a node, for the control block
+* clock rate as a node
 Vfk fk 0 {fclk}
 Rfk fk 0 1G
 
 .control
 set num_threads=1
 
-* offsets against the pins, no load
+* offsets, no load
 op
 let off_vrt_mv = 1000*(v(vrt) - v(vreft))
 let off_vrb_mv = 1000*(v(vrb) - v(vrefb))
@@ -40,7 +40,7 @@ let idd = -i(vdd)
 let power_mw = 1000*v(vdd)*idd
 echo "power_mw = $&power_mw"
 
-* Vds - Vdsat of every MOS (PMOS as magnitudes), without and with the mean load; the least of each buffer
+* least Vds - Vdsat per buffer
 set worst_rt = 1
 set worst_rb = 1
 foreach mean 0 1
@@ -120,7 +120,7 @@ echo "vmarg_vrt_min_v = $worst_rt"
 echo "vmarg_vrb_min_v = $worst_rb"
 alterparam iavg=0
 
-* held codes: 240 periods, the last 20 measured (post-script)
+* held codes, 240 periods each
 let tstop = 240/v(fk)
 set tstopv = "$&tstop"
 alterparam code=0

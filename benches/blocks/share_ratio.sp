@@ -1,7 +1,4 @@
 * Array sharing ratio of each stage pair
-* Stage k-1 shares into stage k: with Vf = a V1 + (1 - a) V2 + d (d the switch's own residue), two words
-* that differ in V1 only, or in V2 only, give a = (dVf - dV2) / (dV1 - dV2) free of d. Path-A words
-* NLEAD + 2j carry code 0, then 2^m and 2^(m+1) - 1 for m = 0..7; both sides of path A are read.
 .include spice/array.spice
 
 .param NLEAD=4 NJ=17
@@ -21,8 +18,7 @@ VRB VRB 0 0.10
 COUTP OUTP VSS 80f
 COUTN OUTN VSS 80f
 
-* quarter phases Q0..Q3 (2 ns less the gap at 250 MHz) and bridged phases H0..H3 (Qi + gap + Qi+1),
-* with complements
+* quarter and bridged phases
 VQ0  Q0  0 PULSE(0 {vdd} {0+TG/2-TR/2} {TR} {TR} {TW/2+TSTR-TG-TR} {2*TP})
 VQ0B Q0B 0 PULSE({vdd} 0 {0+TG/2-TR/2} {TR} {TR} {TW/2+TSTR-TG-TR} {2*TP})
 VQ1  Q1  0 PULSE(0 {vdd} {TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TW/2-TG-TR} {2*TP})
@@ -40,13 +36,13 @@ VH2B H2B 0 PULSE({vdd} 0 {TP+TG/2-TR/2} {TR} {TR} {TP-TG-TR} {2*TP})
 VH3  H3  0 PULSE(0 {vdd} {TP+TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TP-TG-TR} {2*TP})
 VH3B H3B 0 PULSE({vdd} 0 {TP+TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TP-TG-TR} {2*TP})
 
-* eq pulses: the first TEQ of each quarter
+* eq pulses
 VE0 E0 0 PULSE(0 {vdd} {TG/2-TR/2} {TR} {TR} {TEQ-TR} {2*TP})
 VE1 E1 0 PULSE(0 {vdd} {TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TEQ-TR} {2*TP})
 VE2 E2 0 PULSE(0 {vdd} {TP+TG/2-TR/2} {TR} {TR} {TEQ-TR} {2*TP})
 VE3 E3 0 PULSE(0 {vdd} {TP+TW/2+TSTR+TG/2-TR/2} {TR} {TR} {TEQ-TR} {2*TP})
 
-* precharge windows after eq: H0..H3 (stages 0-6) and Q0, Q2 (stage 7) starting TEQ + TGE late
+* precharge windows after eq
 VP0 P0 0 PULSE(0 {vdd} {TG/2-TR/2+TEQ+TGE} {TR} {TR} {TP-TG-TR-TEQ-TGE} {2*TP})
 VP1 P1 0 PULSE(0 {vdd} {TW/2+TSTR+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TP-TG-TR-TEQ-TGE} {2*TP})
 VP2 P2 0 PULSE(0 {vdd} {TP+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TP-TG-TR-TEQ-TGE} {2*TP})
@@ -54,11 +50,10 @@ VP3 P3 0 PULSE(0 {vdd} {TP+TW/2+TSTR+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TP-TG-TR-TEQ-
 VR0 R0 0 PULSE(0 {vdd} {TG/2-TR/2+TEQ+TGE} {TR} {TR} {TW/2+TSTR-TG-TR-TEQ-TGE} {2*TP})
 VR2 R2 0 PULSE(0 {vdd} {TP+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TW/2+TSTR-TG-TR-TEQ-TGE} {2*TP})
 
-* bit k of the word on each path at each stage: BIT_s_p (0 or 1 V). It changes at the start of the
-* quarter before that path's precharge window (the latch quarter), so only while the window is shut:
-* path A word 2m at stage s from boundary 4m+s+1 (stage 7: 4m+s+2), path B word 2m+1 two quarters later.
-* j = min(16, floor((n - NLEAD)/2)), m = floor((j-1)/2), r = j - 1 - 2m: code = (1+r) 2^m - r (0 for j <= 0)
-* bit k = floor(code/2^k) - 2 floor(code/2^(k+1))
+* bits of each stage and path
+* Each bit changes a quarter before its precharge window opens. The expressions expand
+* j = min(16, floor((n - NLEAD)/2)), m = floor((j-1)/2), r = j - 1 - 2m, code = (1+r) 2^m - r (0 for j <= 0)
+* and bit k = floor(code/2^k) - 2 floor(code/2^(k+1)).
 BBIT_0_A BIT_0_A 0 V = floor(max(0,floor((1+(min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2))+0.01))/1) - 2*floor(max(0,floor((1+(min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2))+0.01))/2)
 BBIT_0_B BIT_0_B 0 V = floor(max(0,floor((1+(min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2))+0.01))/1) - 2*floor(max(0,floor((1+(min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(0*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2))+0.01))/2)
 BBIT_1_A BIT_1_A 0 V = floor(max(0,floor((1+(min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1)/2))+0.01))/2) - 2*floor(max(0,floor((1+(min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(1*TP))/(2*TP)))-NLEAD)/2))-1)/2))+0.01))/4)
@@ -76,7 +71,7 @@ BBIT_6_B BIT_6_B 0 V = floor(max(0,floor((1+(min(16,floor(((2*floor((time-(3*TP+
 BBIT_7_A BIT_7_A 0 V = floor(max(0,floor((1+(min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2))+0.01))/128) - 2*floor(max(0,floor((1+(min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR))/(2*TP)))-NLEAD)/2))-1)/2))+0.01))/256)
 BBIT_7_B BIT_7_B 0 V = floor(max(0,floor((1+(min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2))+0.01))/128) - 2*floor(max(0,floor((1+(min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2)))*pow(2,floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2))-(min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1-2*floor((min(16,floor(((2*floor((time-(4*TP+TW/2+TSTR)-TP)/(2*TP))+1)-NLEAD)/2))-1)/2))+0.01))/256)
 
-* stage drives: SN from its phase; PH = PC window and bit, PL = PC window and not bit
+* stage drives
 BPH_0_A  PH_0_A  0 V = v(P2)*v(BIT_0_A)
 BPHB_0_A PHB_0_A 0 V = {vdd} - v(P2)*v(BIT_0_A)
 BPL_0_A  PL_0_A  0 V = v(P2)*(1-v(BIT_0_A))

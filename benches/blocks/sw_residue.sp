@@ -1,19 +1,4 @@
-* sw_residue: signal-dependent charge left by a share switch and by an output switch (review R7)
-*
-* Share part: units U1 and U2 (the array's unit cell), U1's sn pair between their tops, both tops
-* precharged to the same V through their pcH switches (VRT pin on V), then the share switch closes for
-* one quarter and opens. With equal voltages no charge should move: what the tops hold after the
-* opening less what they held before the closing is the switch's own residue (channel charge split,
-* overlap feedthrough).
-* Output part: stage-7 unit U7A (unit_7, output switch one 1.5 um tgate_h) precharged to V while an ideal switch (no charge of its own) holds the
-* 80 fF output node on the same top, so both carry the same precharge kick; the ideal switch opens,
-* U7A's out switch closes for one period and opens: the output node's change is the hand-over kick.
-* U7B, the other path's unit, stays on the node with its out switch off.
-* Every top carries the far side of an off pair of 1.5 um tgate_h, as in the array (the previous
-* stage's sn pair). Ideal phases: 50 ps edges, 150 ps gaps (50% to 50%), T = 1/fclk.
-* V is stepped 0.10..0.26 V by 20 mV, and 0.27 V. Figures: the slope of each error against V as a gain
-* in ppm/V (error volts per signal volt; for the tops the same as ppm of Cu per volt; the budget
-* 0.02 %/V is 200 ppm/V), and the kink, the largest distance from the straight-line fit, in uV.
+* Share and output switch residue
 .param TW={1/fclk} TG=150p TR=50p
 .csparam TW={1/fclk}
 .param VSIG=0.1
@@ -21,23 +6,24 @@
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VV VV 0 {VSIG}
-* precharge window (one period less the gap), share quarter, two output periods
+* precharge, share and output phases
 VPC  PC  0 PWL(0 0 {TG/2-TR/2} 0 {TG/2+TR/2} {vdd} {TW-TG/2-TR/2} {vdd} {TW-TG/2+TR/2} 0)
 VPCB PCB 0 PWL(0 {vdd} {TG/2-TR/2} {vdd} {TG/2+TR/2} 0 {TW-TG/2-TR/2} 0 {TW-TG/2+TR/2} {vdd})
 VSN  SN  0 PWL(0 0 {TW+TG/2-TR/2} 0 {TW+TG/2+TR/2} {vdd} {1.5*TW-TG/2-TR/2} {vdd} {1.5*TW-TG/2+TR/2} 0)
 VSNB SNB 0 PWL(0 {vdd} {TW+TG/2-TR/2} {vdd} {TW+TG/2+TR/2} 0 {1.5*TW-TG/2-TR/2} 0 {1.5*TW-TG/2+TR/2} {vdd})
 VOA  OA  0 PWL(0 0 {TW+TG/2-TR/2} 0 {TW+TG/2+TR/2} {vdd} {2*TW-TG/2-TR/2} {vdd} {2*TW-TG/2+TR/2} 0)
 VOAB OAB 0 PWL(0 {vdd} {TW+TG/2-TR/2} {vdd} {TW+TG/2+TR/2} 0 {2*TW-TG/2-TR/2} 0 {2*TW-TG/2+TR/2} {vdd})
-* ideal output hold: on until the pc switches are fully off, off before the out switch starts to turn on
+* The ideal hold switch stays on until the pc switches are off, so the output node takes the same
+* precharge kick as the top, and it opens before the out switch turns on.
 VRS  RS  0 PWL(0 {vdd} {TW-5p} {vdd} {TW} 0)
 
-* share: U1 --sn--> U2; U2's own sn switch off towards a top held at V
+* share switch, U1 into U2
 XU1 T1 T2 VV VV PC PCB VSS VDD SN SNB VDD VSS unit
 XU2 T2 VV VV VV PC PCB VSS VDD VSS VDD VDD VSS unit
 XD1a VV T1 VSS VDD VDD VSS tgate_h
 XD1b VV T1 VSS VDD VDD VSS tgate_h
 
-* output: U7A onto OUT (80 fF for the driver gate); U7B's out switch off
+* output switch, U7A onto OUT
 XU7A T7A OUT VV VV PC PCB VSS VDD OA OAB VDD VSS unit_7
 XU7B T7B OUT VV VV PC PCB VSS VDD VSS VDD VDD VSS unit_7
 XD7Aa VV T7A VSS VDD VDD VSS tgate_h
@@ -78,7 +64,7 @@ while i < 10
   let eo[i] = oa - ob
   let i = i + 1
 end
-* least-squares line through each error against V; slope as a gain in %, kink = largest residual
+* line fit, slope and kink
 let mx = mean(vlist)
 let dx = vlist - mx
 let sxx = mean(dx*dx)

@@ -1,16 +1,7 @@
-* sw_ron: on-resistance of the array's switches over the array's range 0.10..0.28 V
-*
-* Each switch on (EN = vdd, ENB = 0) with 1 mV across, both ends swept together over 0.10..0.28 V:
-* the share switch (the unit's sn pair, 2 x 1.5 um tgate_h), the output switch (stage 7's one 1.5 um
-* tgate_h), the pcH pair (2 x 3 um tgate) and pcL (one 3 um tgate).
-* Figures (kohm): ron_share_max_kohm and ron_out_max_kohm, the largest over 0.10..0.27 V; ron_pch_kohm
-* at VRT = 0.27 V and ron_pcl_kohm at VRB = 0.10 V, where each precharge switch ends its settling (its
-* other end sits on its reference, so the last time constant is set there). Time constants with the
-* top-plate capacitance at worst-case caps, CTOP = 1.1 Cu + Cpar = 1.1 x 296 fF + 26 fF = 352 fF
-* (Cpar, the switches' junctions and overlaps: 322 fF - 296 fF at tt): tau_share_ns = ron_share_max
-* CTOP/2 (budget 0.19 ns, Ron 1.3 kohm); tau_pc7_ns = the larger of ron_pch and ron_pcl times CTOP
-* (budget 0.19 ns, review R2); tau_out_ns = ron_out_max CTOP COUT/(CTOP + COUT) with COUT = 85 fF
-* (80 fF driver gate and the output switches), the output's charge sharing in its 3.85 ns window.
+* Array switch on-resistance
+
+* CTOP is 1.1 Cu plus 26 fF of switch junctions and overlaps (1.1 x 296 fF + 26 fF), and COUT the
+* 80 fF driver gate with the output switches.
 .param CTOP=352f COUT=85f
 .csparam CTOP=352f
 .csparam COUT=85f

@@ -1,37 +1,19 @@
-* timing_phases: jj_timing (clkgen + nine stage buffers) with the array's switch gates as loads
-*
-* CLK from 50 ohm with 50 ps edges at {fclk}; bit lines D0..D7 from ideal sources that change at the
-* start of their latch quarters (CLK edge + tdd; odd stages latch in Q0/Q2 = CLK high, even stages
-* and stage 7 in Q1/Q3 = CLK low). Pattern: D_k has a period of 4 words (k = 0..3) or 8 words
-* (k = 4..7), so each path of each stage latches both values; odd stages start half a pattern later.
-* Start as the whole-DAC benches do (benches/include/pins.spice): a DC operating point with VDD at its
-* full value and CLK low until its first rising edge at 2 ns. The clkgen's parity has one DC solution
-* (its latch B holds 0 through a half keeper), so the first edge starts Q0; each stage buffer's closed
-* bit latch holds bit = 1 at DC the same way. The log must show no fallback to a transient operating point.
-* Loads: each drive signal carries the gate capacitance of the switches it drives in jj_array,
-* as linear capacitors (charge-equivalent, probed on the kit: 2.0/0.13 um NMOS with its channel at
-* 0.2 V takes 3.3 fF at ff_hot, 3.1 fF at tt, 2.9 fF at ss_cold; the PMOS, never inverted over
-* 0.10-0.27 V, 2.0 fF; cgn, cgp below are per um of width) plus kwire for wiring. Widths are
-* parameters (um of switch NMOS, = PMOS), so the array group's sizes can be followed:
-*   wsn   share switch, per side (x2: P and N side)         array now: 3 um
-*   wpch  pcH, wpcl pcL per side (PH drives P pcH + N pcL)  array now: 6 um, 6 um
-*   wpc7  stage 7's precharge switches per signal, both sides: 18 um, 1.5x the array's present 12 um
-*   wdum7 NMOS dummies on the output switch's SNB, both sides (half-size each side of each switch)
-*   weq   eq switch between the P and N tops of a stage and path           array now: 3 um
-* Post-script benches/blocks/timing_phases_post.py prints the figures from timing_phases.raw.
-* Run time: about 3 minutes a corner on one core (second cut of the timing leaves, 795 MOS, 50 ns).
+* Clock generator and stage buffers
+
+* gate loads per um of switch width
+* The NMOS figure is the kit's 2.0/0.13 um switch at ff_hot (3.3 fF with its channel at 0.2 V). The PMOS
+* is never inverted over 0.10-0.27 V (2.0 fF), and kwire adds the wiring.
 .param cgn=1.65f cgp=1.0f kwire=1.3
+* switch widths in um, wpc7 1.5 times the array's 12 um
 .param wsn=3 wpch=6 wpcl=6 wpc7=18 wdum7=6 weq=3
 .param tdd=0.6n
-* 1 Tohm from every node to ground: the many dynamic and stack-internal nodes carry femtoamperes at
-* ss_cold, and without it the operating point failed there (gmin and source stepping, then the transient
-* op). It draws at most 1.3 pA a node, below one minimum device's leakage at the hot corners, and moves a
-* 10 fF dynamic node by 0.5 mV over a quarter.
+* Keep 1 Tohm from every node to ground, because without it the operating point failed at ss_cold. It
+* draws at most 1.3 pA a node and moves a 10 fF dynamic node by 0.5 mV over a quarter.
 .options rshunt=1e12
 .param tstop={2n + 12/fclk}
 .include spice/timing.spice
 
-* switch-gate loads of one stage (P and N side of one path)
+* switch-gate loads of one stage
 .subckt jt_load SN SNB PH PHB PL PLB EQ EQB wsnl=6 wphl=9 wpll=9 wdum=0 weql={weq}
 Csn SN 0 {kwire*cgn*wsnl}
 Csnb SNB 0 {kwire*(cgp*wsnl + cgn*wdum)}
@@ -43,9 +25,10 @@ Ceq EQ 0 {kwire*cgn*weql}
 Ceqb EQB 0 {kwire*cgp*weql}
 .ends jt_load
 
-* The supply node is not called VDD: ngspice (45) replaces a node token that has the name of a
-* parameter (here vdd) by {vdd} when it stands at position 100 or later of an instance line, and
-* the 121-token line of Xtim then leaves jj_timing unpowered.
+* The supply node is not called VDD, because ngspice 45 replaces a node named like a parameter (vdd) by
+* its value from token 100 of an instance line on, and the 121-token line of Xtim would leave jj_timing
+* unpowered. The run starts from a DC operating point with CLK low until 2 ns, and its log must show no
+* fallback to a transient operating point.
 Vdd vsup 0 {vdd}
 Vclk clks 0 pulse(0 {vdd} {2n} 50p 50p {0.5/fclk-50p} {1/fclk})
 Rclk clks CLK 50
@@ -80,7 +63,7 @@ Xtim CLK D0 D1 D2 D3 D4 D5 D6 D7 CKD
 + SN_7_B SNB_7_B PH_7_B PHB_7_B PL_7_B PLB_7_B EQ_7_B EQB_7_B
 + vsup 0 jj_timing
 Cckd CKD 0 200f
-* loads: stage -1 drives pcH on both sides with PH (held low) and pcL on both sides with PL
+* switch-gate loads, stage -1 with PH on both pcH
 XL_M1_A SN_M1_A SNB_M1_A PH_M1_A PHB_M1_A PL_M1_A PLB_M1_A eqm1a eqbm1a jt_load wsnl={2*wsn} wphl={2*wpch} wpll={2*wpcl}
 XL_M1_B SN_M1_B SNB_M1_B PH_M1_B PHB_M1_B PL_M1_B PLB_M1_B eqm1b eqbm1b jt_load wsnl={2*wsn} wphl={2*wpch} wpll={2*wpcl}
 XL_0_A SN_0_A SNB_0_A PH_0_A PHB_0_A PL_0_A PLB_0_A EQ_0_A EQB_0_A jt_load wsnl={2*wsn} wphl={wpch+wpcl} wpll={wpch+wpcl}

@@ -1,32 +1,4 @@
-"""Figures of the timing_phases bench (jj_timing with the array's switch gates as loads).
-
-Reads timing_phases.raw (ngspice binary raw file) from $SIGNOFF_DIR (or the folder given as the first
-argument) and prints, as `name = value`:
-  gap_min_ps, gap_max_ps     least / largest gap between consecutive quarter phases Q0..Q3 (clkgen
-                             outputs, 50 % crossings)
-  h_inset_min_ps             least margin by which each bridged phase Hi lies inside Qi..Q(i+1)
-                             (starts at or after Qi starts, ends at or before Q(i+1) ends)
-  quarter_min_ns             least width of a quarter phase and of every one-quarter switch pulse
-                             (SN of stages -1..6, PH/PL of stage 7), 50 %
-  edge_max_ps                worst 10-90 % edge of any drive signal at the switch gates
-  cpl_skew_max_ps            worst 50 % crossing difference between a drive signal and its complement
-  nonoverlap_min_ps          least separation, 50 % to 50 %, between two enables that must never be on
-                             together (unit SN vs its PH/PL; previous stage's SN vs this stage's PH/PL
-                             and SN; stage 7 OUT_A vs OUT_B; PH vs PL)
-  nonoverlap30_min_ps        the same with the switch taken as on above 30 % of VDD (stricter)
-  nonoverlap_pair            index of the worst pair (printed as text in a comment line)
-  eq_width_min_ns, eq_width_max_ns   width of the EQ pulses of stages 0..7 (50 %)
-  eq_gap_min_ps              least separation, 50 % to 50 %, between EQ and the PH/PL pulse after it
-  pc7_min_ns                 least width of stage 7's PH/PL pulse (what eq leaves of its quarter)
-  out_skew_ps                largest deviation of the interval between an OUT_A edge and the next
-                             OUT_B edge (and B to A) from one clock period (A/B out-edge skew)
-  bit_errors                 PC windows where the wrong one of PH/PL pulsed, the right one missed
-                             full swing, the other rose above 10 % of VDD, or PH/PL rose above 10 %
-                             outside a PC window
-  ckd_delay_ps               CLK pin (after 50 ohm) rising 50 % to CKD rising 50 %
-  sn_delay_ps                CLK pin edge to the SN_0_A edge it starts (information)
-  power_mw, idd_ma           VDD power / current of jj_timing with its loads, over whole 2T periods
-"""
+"""Figures of the timing_phases bench."""
 import os
 import sys
 from pathlib import Path
@@ -35,7 +7,7 @@ import numpy as np
 
 
 def read_raw(path):
-    """ngspice binary raw file -> {lower-case name: array}."""
+    """Read an ngspice binary raw file."""
     data = Path(path).read_bytes()
     pos = data.index(b"Binary:\n") + len(b"Binary:\n")
     head = data[:pos].decode("latin-1").splitlines()
@@ -91,11 +63,11 @@ def main():
     clk_r = crossings(t, v("clk"), vdd / 2, True)
     clk_r = clk_r[clk_r > 1.5e-9]
     T = float(np.median(np.diff(clk_r)))
-    t0 = clk_r[0] + 2 * T          # parity settled, first words latched
+    t0 = clk_r[0] + 2 * T          # after the first latched words
     t1 = t[-1]
     figs = {}
 
-    # quarter phases at the clkgen outputs
+    # quarter phases
     Q = {i: pulses(t, v(f"xtim.q{i}"), vdd / 2, t0 - T, t1) for i in range(4)}
     H = {i: pulses(t, v(f"xtim.h{i}"), vdd / 2, t0 - T, t1) for i in range(4)}
     allq = sorted((a, b, i) for i in range(4) for a, b in Q[i])
@@ -132,7 +104,7 @@ def main():
                                 for s in stages[1:] for p in paths for x in ("PH", "PL")
                                 if P50[f"{x}_{s}_{p}"]) * 1e12
 
-    # edges and complement alignment at the switch gates
+    # edges and complement skew
     edges, skews = [], []
     for s in stages:
         for p in paths:
@@ -159,7 +131,7 @@ def main():
     figs["edge_max_ps"] = max(edges) * 1e12
     figs["cpl_skew_max_ps"] = max(skews) * 1e12
 
-    # non-overlap between enables that must never be on together
+    # non-overlap of exclusive enables
     pairs = []
     for i, s in enumerate(stages):
         for p in paths:
@@ -183,7 +155,7 @@ def main():
     figs["nonoverlap_min_ps"] = worst[0] * 1e12
     figs["nonoverlap30_min_ps"] = min(sep30)[0] * 1e12
 
-    # A/B out-edge skew of stage 7's output switch
+    # output-switch A/B skew
     dev = []
     for rising in (True, False):
         ea = crossings(t, v("SN_7_A"), vdd / 2, rising)
@@ -194,7 +166,7 @@ def main():
                 dev.append(abs(ev[j + 1][0] - ev[j][0] - T))
     figs["out_skew_ps"] = max(dev) * 1e12
 
-    # bits: each PC window carries the bit latched in the latch phase before it
+    # bit in each precharge window
     errors, checked = 0, 0
     dvals = {k: v(f"D{k}") for k in range(8)}
     for s in stages:
@@ -226,13 +198,13 @@ def main():
                 checked += 1
                 if on[win].max() < 0.9 * vdd or off[win].max() > 0.1 * vdd:
                     errors += 1
-            rest = (~covered) & (t >= span[0]) & (t <= span[1])   # between the checked windows
+            rest = (~covered) & (t >= span[0]) & (t <= span[1])   # outside the windows
             if ph[rest].max(initial=0) > 0.1 * vdd or pl[rest].max(initial=0) > 0.1 * vdd:
                 errors += 1
     figs["bit_errors"] = errors
     figs["bit_windows_checked"] = checked
 
-    # CLK -> CKD, CLK -> SN_0_A
+    # delays from CLK
     ck = crossings(t, v("ckd"), vdd / 2, True)
     d = [c - clk_r[clk_r < c][-1] for c in ck if c > t0]
     figs["ckd_delay_ps"] = float(np.mean(d)) * 1e12

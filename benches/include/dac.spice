@@ -1,6 +1,6 @@
 * Jujcap whole DAC for the benches
-* The deskew register is its gate netlist on the kit's cells in every bench. Through d_cosim it cost more:
-* any XSPICE instance made ngspice take about 2.4 times as many Newton iterations over the whole DAC.
+* The deskew register is included as its gate netlist, because any XSPICE instance (d_cosim) made ngspice
+* take about 2.4 times as many Newton iterations over the whole DAC.
 .include build/logic/deskew.spice
 .include spice/array.spice
 .include spice/timing.spice

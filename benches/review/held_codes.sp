@@ -6,7 +6,7 @@
 .csparam tck = {tck}
 .csparam t0 = {3/fclk}
 
-* 0x00 for 30 words while the references settle, then 0x55, 0xAA, 0xFF and 0x00 again, 14 words each
+* codes 0x00, 0x55, 0xAA, 0xFF, 0x00
 .func word(n) {85*u(n - 29.5)*(floor((n - 30)/14) + 1)*u(71.5 - n)}
 
 .include benches/include/dac.spice
@@ -22,7 +22,7 @@ save v(xdut.xcore.vrt) v(xdut.xcore.vrb)
 run
 let dv = v(xdut.xcore.vrt) - v(xdut.xcore.vrb)
 
-* VRT - VRB over the last four periods of each hold, once every stage carries the held code
+* VRT - VRB late in each hold
 let k = 0
 let lo = 1e3
 let hi = -1e3

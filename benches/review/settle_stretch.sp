@@ -1,8 +1,5 @@
-* Jujcap settle bench with stage 7's quarters stretched
+* Jujcap settle bench, stretched quarters
 
-* CLK is held high tstr longer in every period. The clock generator's Q0 and Q2 follow CLK high, so stage
-* 7's precharge (Q2 on path A, Q0 on path B) and its output phase (H0, H2) grow by tstr, while Q1 and Q3
-* keep half a period of fclk. Every H window grows too, so the other stages' precharges are longer as well. The slow half is the fast clock at half the rate, every phase doubled.
 .param tstr = 1n
 .param tw = {1/fclk}
 .param tck = {tw + tstr}
@@ -13,7 +10,7 @@
 .param tstop = {t1 + (nslow + 8)*tck}
 .csparam tck = {tck}
 
-* the word sequence of benches/settle.sp
+* words of the settle bench
 .func sw(m) {255*u(m-0.5)*u(1.5-m) + 128*u(m-2.5)*u(3.5-m) + 127*u(m-3.5)*u(4.5-m) + 255*u(m-4.5)*u(7.5-m)}
 .func sq(j) {sw(floor((j - 12) / 3))}
 .func word(n) {sq(n - nslow*u(n - nslow + 0.5))}
@@ -24,7 +21,9 @@
 .include benches/include/options.spice
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
-* stretched CLK from 50 ohm, slow source handing over to the fast one while both are low
+* stretched two-rate CLK
+* CLK stays high tstr longer each period, so Q0, Q2 and every H window grow by tstr while Q1 and Q3 keep
+* half a period of fclk. The hand-over to the fast source falls where both are low.
 Vclks clkslow 0 pulse(0 {vdd} {t0 - 2*tck - 25p} 50p 50p {tw + 2*tstr - 50p} {2*tck})
 Vclkf clkfast 0 pulse(0 {vdd} {t1 - tck - 25p} 50p 50p {tw/2 + tstr - 50p} {tck})
 Bclk clks 0 V = time < t1 - tw/4 ? v(clkslow) : v(clkfast)
@@ -37,7 +36,7 @@ run
 let va = v(xdut.xcore.aoutp) - v(xdut.xcore.aoutn)
 wrdata settle_wave.txt va v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b)
 
-* write the word period for the post-script
+* word period for the post-script
 echo $&tck > settle_period.txt
 .endc
 .end
