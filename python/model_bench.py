@@ -192,7 +192,8 @@ def fit_driver(folder, output, fclk):
 
 def build_model(folder):
     binary = folder / "jujcap_model.vvp"
-    got = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/jujcap_model.sv")],
+    source = ROOT / "model/jujcap_model.sv"
+    got = subprocess.run(["iverilog", "-g2012", "-I", str(source.parent), "-o", str(binary), str(source)],
                          capture_output=True, text=True)
     if got.returncode != 0:
         raise BenchError(f"iverilog: {got.stderr.strip()}")

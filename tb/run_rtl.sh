@@ -11,19 +11,19 @@ echo "rtl bench: flattening build/logic/deskew.v"
 LIB=$lib IN=build/logic/deskew.v OUT="$out/deskew_gl.v" TMPDIR=/tmp yosys -q -l "$out/glsim.log" -c flow/glsim.tcl
 
 # both benches on RTL and gates
-for bench in deskew_tb deskew_reset_tb; do
+for bench in deskew_tb deskew_reset_tb dac_model_tb; do
   for view in rtl gl; do
     src=rtl/jujcap_deskew.sv
     [ "$view" = gl ] && src="$out/deskew_gl.v"
     echo "rtl bench: $bench on the $view view"
-    iverilog -g2012 -o "$out/${bench}_$view.vvp" "$src" "tb/$bench.sv"
+    iverilog -g2012 -I model -o "$out/${bench}_$view.vvp" "$src" "tb/$bench.sv" model/jujcap_dac_model.sv
     vvp -n "$out/${bench}_$view.vvp" > "$out/${bench}_$view.log"
   done
 done
 
 # failures of each run and sum
 total=0
-for bench in deskew_tb deskew_reset_tb; do
+for bench in deskew_tb deskew_reset_tb dac_model_tb; do
   for view in rtl gl; do
     log="$out/${bench}_$view.log"
     n=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$log")
@@ -31,7 +31,11 @@ for bench in deskew_tb deskew_reset_tb; do
     if [ -z "$n" ] || [ -z "$checks" ] || [ "$checks" -lt 1000 ]; then
       echo "rtl bench: $log did not finish" >&2; exit 1
     fi
-    name=words; [ "$bench" = deskew_reset_tb ] && name=reset
+    case $bench in
+      deskew_tb) name=words ;;
+      deskew_reset_tb) name=reset ;;
+      dac_model_tb) name=model ;;
+    esac
     echo "${name}_${view}_failures = $n"
     total=$((total + n))
   done

@@ -17,13 +17,26 @@ with a and the hand-over step (kick0, kick1) of the word's own path. The driver 
 
 You run it with Icarus:
 
-    iverilog -g2012 -o build/model.vvp model/jujcap_model.sv
+    iverilog -g2012 -I model -o build/model.vvp model/jujcap_model.sv
     vvp -n build/model.vvp +params=PARAMS +codes=CODES +out=OUT [+noise] [+mismatch=SIGMA] [+seed=N]
 
 CODES holds one code (0-255) a line. OUT gets one line a word: word number, code and differential output
 (V). With `+noise`, every precharge adds kT/Cu, every share kT/(2 Cu) and the output share kT/(Cu + Cout),
 each side on its own. `+mismatch` draws each unit's relative error from a normal distribution of that
 sigma, once per run and seed.
+
+## Clocked model
+
+`jujcap_dac_model.sv` is the same pipeline as a clocked module with the equations of
+`jujcap_equations.svh`. It takes the bit lines of the deskew register, and each stage reads its bit twice,
+a quarter period into the register's window for it and a quarter period into the window's second half,
+where it shares. A bit that moved between the two reads voids its word (the output is NaN). The word
+leaves 6 periods after the rising edge that sampled it, as in the DAC. With no `+params` file the
+parameters are ideal and the output is exactly (VRT - VRB)(2 code - 255)/256.
+
+The testbench tb/dac_model_tb.sv drives 2000 random words into the register and checks the model's
+output word by word at that latency. It runs on the register's RTL and on its gate netlist in the `rtl`
+bench (model_rtl_failures, model_gl_failures).
 
 ## Parameters
 
