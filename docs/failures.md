@@ -249,7 +249,7 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Symptom: the stability bench read 39-613 % overshoot on the first PMOS-shunt buffer.
 - Cause: the high impedance at the shunt's gate and the 60 pF decap make a two-pole loop.
 - Fix: 4 kohm in series with 10 pF at that node; 0.03-0.15 % now. The uncompensated buffer is kept as
-  the planted fault tests/faults/refbuf_ring.patch.
+  the planted fault tests/cases/refbuf_ring.patch.
 
 ## Bias currents outside 10 %
 - Symptom: driver tail 0.876x at ss_cold, 1.113x at ff_hot; VRT replica 0.88x at the ss corners.

@@ -25,7 +25,7 @@ array was drawn (R1-R9, S1-S4 in their first figures) are on the schematic netli
 | R10 | The precharge load depended on the code | Eq in every stage buffer (EQ = the first part of QP, an rppd delay), eq switches in the array; benches/blocks/refbuf_tran.sp with the ideal array load and eq, codes 0x00, 0x55, 0xAA, 0xFF, at all corners (runs build/w/analog/rt_*, 2026-12-22) | code-dependent part of VRT - VRB at the end of every precharge 0.054-0.081 LSB (budget 0.1); error at the end of precharge 0.03-0.07 LSB (was 0.24-0.88). Whole DAC at tt (build/w/lead, 2026-12-22): settle 0.54 LSB (was 1.06), latency spread 0. Clean-clone CI run of commit add095f, not finished in the session (extracted array): settle 1.82 LSB at ss_hot, 0.75 LSB at ff_hot; sfdr 51.95 dBc at ss_hot and 51.88 dBc at ff_hot; ss_cold void (operating point, fixed after the run) | met on the block bench; settle open (pending): the references' slow settling after a load step |
 | R11 | Eq takes part of stage 7's only precharge quarter | benches/blocks/msb_pc.sp: stage 7's own stage buffer drives a unit pair with eq in the least quarter (1.78 ns), residue against a quarter 1 ns longer, all corners with worst-case rppd and caps at ss; row timing_pc7 on jj_timing | residue 22 (tt), 69 (ss_cold), 81 (ss_hot), 57 ppm (ff_hot), budget 100, after pcL was doubled in every unit (251 ppm at ss_hot with one pcL gate) and stage 7 got a shorter eq; window 1.14-1.46 ns; eq residual 0.4-1.3 % (budget 10 %) | met |
 | R12 | Odd and even stages see different reference levels; the two-rate settle read a rate-dependent gain as settling | refbuf_tran: VRT - VRB at the end of each of the four quarters (dv_quarter_lsb); benches/settle.sp reads each half in its own scale (held 0x00 and 0xFF of that half); tests/test_posts.py plants a 0.5 % lower full scale at fclk | quarter spread 0.83-1.02 LSB against 0.05: 5, 3, 5, 3 precharges start per quarter on a 60 pF decap whose buffer is slow against a quarter; the planted gain reads below 0.05 LSB | open for the quarter spread (pending); the settle reading is built |
-| R13 | A step bench under a switching load measured the ripple | benches/stability.sp: both buffers with the ideal array load and eq, run twice with and without a 2 mV step at each pin, overshoot on the difference; tests/faults/refbuf_ring.patch cuts the compensation capacitor | overshoot 3.8-5.0 % at the four corners with the faster loop of 2026-12-23 (0.03-0.15 % before; runs build/w/refbuf/st2), ripple printed apart; the planted ringing copy (CZ about 10 fF) reads 23-41 % and is a fault of the sign-off | met |
+| R13 | A step bench under a switching load measured the ripple | benches/stability.sp: both buffers with the ideal array load and eq, run twice with and without a 2 mV step at each pin, overshoot on the difference; tests/cases/refbuf_ring.patch cuts the compensation capacitor | overshoot 3.8-5.0 % at the four corners with the faster loop of 2026-12-23 (0.03-0.15 % before; runs build/w/refbuf/st2), ripple printed apart; the planted ringing copy (CZ about 10 fF) reads 23-41 % and is a fault of the sign-off | met |
 | R14 | The CI budget did not close | CI's log (python/bench_times.py prints every run, the total core-minutes and the longest run); the static ramp at two words per code read through the fitted recursion; the register on transistors only in the tt sfdr run; KLU; a shorter lead-in; the share ratio judged once, in the array's configuration | CI of commit 4897a6b on a clean clone (2026-12-23): 597 core-minutes (sfdr 204, static 194, settle 78, latency 75, swing 27, block benches 19), 91 minutes on 8 cores; longest run 44.7 minutes (sfdr at tt, register on transistors); budget 300 core-minutes and 30 minutes | open (pending row ci_budget) |
 | R15 | The eq wires of the two paths differed with four rows | layout/jj_array.tcl: P above N mirrored about the eq line, A and B of a stage side by side, VSS shapes on Metal1 to Metal5 between the tops; benches/blocks/array_share.sp and share_ratio.sp on the extracted array (signoff/array.toml; runs build/w/layout/cut2 of 2026-12-23) | top capacitance 352.3 fF, equal within 0.012 fF over all 36 tops, A against B within 0.008 fF; top-to-top coupling 0.017 fF between share partners and 0.029 fF to the next column (1.5 fF in the first drawing); share error 157 ppm at tt against 161 on the schematic | met for A against B; the share-ratio budget open (pending) |
 | R16 | The reset claims did not hold | rtl/jujcap_deskew.sv: a synchronous reset loads 0x80 into every register, the falling-edge ones included; tb/deskew_reset_tb.sv holds rst_n low from power-up with din unknown, then asserts it twice among random words, and checks every 0.25 ns from one period after the first fall that no output bit is unknown and that the output is 0x80 once rst_n has been low a whole period; run on the RTL and on the gate netlist by the rtl bench | `signoff sim signoff/jujcap.toml rtl` of 2026-12-23: 0 failures in 6,464 checks on each view | met |

@@ -63,7 +63,7 @@ folder. Two command benches of signoff/jujcap.toml call it:
 | model_fit | the block decks and the model on the sfdr bench's tone, at every corner (about 3 minutes) | the parameters, the model's SFDR, image, HD3 and circuit distortion |
 | model | the same, the model with noise and mismatch on nine tones across the band and eight seeds, and the transistor sfdr deck on the same tone (about 25 minutes, tt only) | also sndr_min_db, the transistor run's SFDR and circuit distortion, and sfdr_gap_db |
 
-The unit-size fault of the array (tests/faults/unit_size.patch) moves share_e of the pairs around stage 3
+The unit-size fault of the array (tests/cases/unit_size.patch) moves share_e of the pairs around stage 3
 by about 4700 ppm, which the row model_share_error of model_fit catches.
 
 ## Not modelled
