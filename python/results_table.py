@@ -7,7 +7,7 @@ from pathlib import Path
 
 LIMITS = "signoff/jujcap.limits.toml"
 CONFIG = "signoff/jujcap.toml"
-OWN = ("static_monotonic", "static_sfdr_mismatch", "latency_events_seen")
+OWN = ("static_monotonic", "static_sfdr_mismatch", "latency_events_seen", "model_share_error")
 
 
 def rows():
@@ -22,6 +22,27 @@ def benches():
     for part in config.get("include", []):
         names |= {b["name"] for b in tomllib.loads(Path(part).read_text()).get("bench", [])}
     return names
+
+
+ARRAY_BENCHES = ("static", "sfdr", "settle", "swing", "latency")
+
+
+def source(row):
+    """Model, schematic or extracted: what the row's figure was simulated on."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model_fit":
+        return "model"
+    if bench == "model":
+        return "model; extracted array" if row["name"] == "model_sfdr" else "model"
+    if bench == "rtl":
+        return "RTL and gates"
+    if bench == "flow":
+        return "routed"
+    if bench == "static":
+        return "extracted (array alone)"
+    if bench in ARRAY_BENCHES:
+        return "extracted array, schematic elsewhere"
+    return "schematic"
 
 
 def margin(row, value):
@@ -57,9 +78,9 @@ def table(values_csv, label):
             got[rec["row"]].append((rec["where"], float(rec["value"]), rec["netlist"]))
     lines = [f"From {label}: build/signoff/jujcap/spec/values.csv of that run, generated into this table by",
              "python/results_table.py. Netlist: as signoff reports it. Every bench that contains the array",
-             "simulates its extracted netlist (capacitance only); \"configured\" marks the static bench, which",
-             "holds the extracted array alone, and \"schematic\" a bench whose other blocks are schematics.", "",
-             "| Row | What | Limit | tt | Worst (where) | Netlist | Status |", "|---|---|---|---|---|---|---|"]
+             "simulates its extracted netlist (capacitance only); the column \"From\" says whether a figure",
+             "is the model's, or a simulation of the extracted array and of schematics.", "",
+             "| Row | What | Limit | tt | Worst (where) | From | Status |", "|---|---|---|---|---|---|---|"]
     built = benches()
     for row in rows():
         name = row["name"]
@@ -79,9 +100,8 @@ def table(values_csv, label):
         status = "met" if ok else "missed (pending)"
         if row.get("stretch"):
             status = ("met" if ok else "missed") + " (stretch)"
-        nets = ", ".join(sorted({r[2] for r in recs}))
         lines.append(f"| {name} | {row['about']} | {limit_text(row)} | {tt} | {fmt(worst[1])} ({where(worst[0])}) "
-                     f"| {nets} | {status} |")
+                     f"| {source(row)} | {status} |")
     return "\n".join(lines)
 
 

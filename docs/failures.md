@@ -362,3 +362,24 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   flow/deskew.sdc. Routed (`signoff sim signoff/jujcap.toml flow`, 2026-12-23): setup slack 0.228 ns,
   hold 0.156 ns, no violations; the reset test passes on the RTL and the gate netlist with RSTN falling
   0.7 ns after and 0.7 ns before a rising edge.
+
+## The model's output recursion from capacitances
+- Symptom: the first model bench at tt (2026-12-23) gave 53.3 dBc against the transistor run's 55.6 dBc on the
+  same tone, and a circuit distortion of 51.6 dBc against 54.8 dBc. Both spurs were HD3.
+- Cause: a_out came from capacitances, the stage 7 unit against the output node and the driver's input
+  (0.773). The sfdr bench reads period means of the driver's output, and the driver's output pole lowers
+  each word's step in those means. The transistor run's own fit gave 0.665. The model's larger tone at the
+  driver's input made its cubic 2-3 dB too strong.
+- Fix: a_out is read from a block run (model/decks/array_out.sp). Stage 7's units alternate between the
+  references, and the driver's period means are taken back through its static transfer. The result is
+  0.675 at tt, the model SFDR 54.3 dBc and its circuit distortion 54.1 dBc (model_fit at tt,
+  build/signoff/lead_model_fit, 2026-12-23).
+
+## The clocked model missed a bit a half period early
+- Symptom: with the logic fault on a copy (bit 3 delayed three half periods instead of four), the first
+  testbench of the register around the clocked model gave 0 failures in 1999 words.
+- Cause: each stage read its bit at the edge in the middle of the register's window. The faulty bit
+  changes exactly at that edge, and the model still read the old value.
+- Fix: each stage reads its bit a quarter period into its window and again a quarter period into the
+  window's second half, and a bit that moved between the two reads voids its word. The fault now gives
+  973 failures and the correct register none.
