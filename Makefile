@@ -2,6 +2,7 @@
 #   make sim    the whole DAC at the typical corner: SFDR, power and full scale
 #   make test   what CI runs: netlists, logic, layout, pytest, signoff run of the array and of the DAC, the pending list
 #   make blocks the review findings' block benches at every corner (signoff sim, one bench at a time)
+#   make sweeps the model fitted at every corner and supply end, on tones across the band and mismatch seeds
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 export PDK := ihp-sg13g2
@@ -16,11 +17,11 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB_TYP := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Leaf cells, children before parents (leafnet.py checks a child's ports inside its parent).
-LEAVES := tgate tgate_h unit unit_7 clkgen stagebuf stagebuf_m1 stagebuf_7 refbuf driver bias
+LEAVES := tgate tgate_h unit unit_7 gate_inv gate_nand2 gate_nor2 gate_aoi22 gate_cinv gate_tg clkgen stagebuf stagebuf_m1 stagebuf_7 refbuf driver bias
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist logic layout sim test pytest signoff blocks plots clean
+.PHONY: all netlist logic layout sim test pytest signoff blocks plots sweeps clean
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -86,10 +87,22 @@ blocks: netlist logic
 # Needs matplotlib (requirements-docs.txt); CI does not draw them.
 RUN ?= build/signoff/jujcap
 LABEL ?= $(RUN)
+WORST ?= ss_hot
+WORST_STATIC ?= ff_hot
 plots:
 	@mkdir -p docs/plots
 	$(PYTHON) python/plots.py spectrum $(RUN)/spec/sfdr/tt_fclk_250000000.0 docs/plots/sfdr_tt.png "$(LABEL), tt, 250 MS/s"
 	$(PYTHON) python/plots.py static $(RUN)/spec/static/tt_fclk_250000000.0_sample_1 docs/plots/static_tt.png "$(LABEL), tt, sample 1"
+	$(PYTHON) python/plots.py spectrum $(RUN)/spec/sfdr/$(WORST)_fclk_250000000.0 docs/plots/sfdr_worst.png "$(LABEL), $(WORST), 250 MS/s"
+	$(PYTHON) python/plots.py samples $$(ls -d $(RUN)/spec/static/$(WORST_STATIC)_fclk_250000000.0_sample_* | paste -sd,) docs/plots/static_samples.png "$(LABEL), $(WORST_STATIC)"
+	$(PYTHON) python/plots.py step $(RUN)/spec/settle/tt_fclk_250000000.0 docs/plots/settle_tt.png "$(LABEL), tt"
+
+# Model sweeps over the corners and supplies, outside CI (about 25 minutes). The six model_fit runs
+# go one after another. PLOT_PYTHON draws the plot and needs matplotlib (requirements-docs.txt).
+PLOT_PYTHON ?= $(PYTHON)
+sweeps: netlist logic layout
+	$(PYTHON) python/model_sweeps.py run
+	$(PLOT_PYTHON) python/model_sweeps.py plot
 
 clean:
 	rm -rf build

@@ -121,7 +121,7 @@ read_slang, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (pin
 
 | Folder | What |
 |---|---|
-| xschem/ | leaf cells as xschem schematics and symbols (netlisted by make into build/xschem/); xschem/gen/ still writes the timing cells |
+| xschem/ | leaf cells as xschem schematics and symbols, the timing cells drawn from small gate cells (gate_*), netlisted by make into build/xschem/ |
 | layout/ | jj_array.tcl, the array's Magic script, and png.py for its picture |
 | spice/ | the levels above the leaves, hand-written: array, timing, analog, core, top (`jujcap_dac`) |
 | rtl/, tb/ | the deskew register (SystemVerilog), its word bench and reset test; tb/run_rtl.sh is the `rtl` bench |

@@ -70,3 +70,14 @@ of VRT - VRB reaches 0.103-0.105 LSB at ff_cold_lv and ss_cold_rcbest since the 
 The pin table of the plan adds the clock generator's least CLK-to-CKD delay against hold and the greatest
 against setup. The datasheet pairs them the other way: a later CKD edge samples D later, which eases setup
 and tightens hold, so the least delay binds setup and the greatest binds hold.
+
+## Timing cells drawn from gates
+
+The clock generator and the three stage buffers are drawn from six gate cells (gate_inv, gate_nand2,
+gate_nor2, gate_aoi22, gate_cinv, gate_tg), each with its sizes as instance parameters. The flattened
+netlists of the four cells were compared with those of commit 6be0adf, which the removed schematic writer
+had made, by Netgen with each MOS's width, length and finger count in its device type: all four match
+uniquely (95, 140, 46 and 144 devices). One sfdr run at tt on each (`signoff sim signoff/jujcap.toml sfdr
+--corner tt`, runs build/signoff/before_sfdr_tt and gates_sfdr_tt of 2026-12-23, extracted array) gives the
+same figures to every printed digit: SFDR 55.57 dBc, SNDR 48.39 dB, image -69.89 dBc, circuit distortion
+54.75 dBc, recursion a 0.6645, power 7.124 mW, 13186 time steps each.
