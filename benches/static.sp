@@ -1,6 +1,7 @@
 * Jujcap static ramp, array alone
 .include spice/array.spice
 .include benches/include/options.spice
+.option klu                             $ no latches here, and KLU is faster
 
 * timing and word codes
 * The lead-in steps from code 255 (words 0-5) to 0 (words 6-11) so that the post-script can fit each path's

@@ -10,10 +10,11 @@ def main(out):
         sys.exit(f"bench_times: no {spec}")
     totals = defaultdict(float)
     longest = (0.0, "")
-    for cmd in sorted(spec.glob("*/*/run.log.cmd")):
-        log = cmd.with_name("run.log")
+    # ngspice decks write run.log, command benches command.log
+    for cmd in sorted([*spec.glob("*/*/run.log.cmd"), *spec.glob("*/*/command.log.cmd")]):
+        log = cmd.with_suffix("")
         if not log.exists():
-            print(f"{cmd.parent.parent.name:16s} {cmd.parent.name:40s}  no run.log")
+            print(f"{cmd.parent.parent.name:16s} {cmd.parent.name:40s}  no {log.name}")
             continue
         # from the start to the last write of the log
         seconds = log.stat().st_mtime - cmd.stat().st_mtime
