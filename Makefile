@@ -21,7 +21,7 @@ LEAVES := tgate tgate_h unit unit_7 gate_inv gate_nand2 gate_nor2 gate_aoi22 gat
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist logic layout sim test pytest signoff blocks plots sweeps clean
+.PHONY: all netlist logic layout sim test pytest signoff blocks plots tables sweeps clean
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -96,6 +96,11 @@ plots:
 	$(PYTHON) python/plots.py spectrum $(RUN)/spec/sfdr/$(WORST)_fclk_250000000.0 docs/plots/sfdr_worst.png "$(LABEL), $(WORST), 250 MS/s"
 	$(PYTHON) python/plots.py samples $$(ls -d $(RUN)/spec/static/$(WORST_STATIC)_fclk_250000000.0_sample_* | paste -sd,) docs/plots/static_samples.png "$(LABEL), $(WORST_STATIC)"
 	$(PYTHON) python/plots.py step $(RUN)/spec/settle/tt_fclk_250000000.0 docs/plots/settle_tt.png "$(LABEL), tt"
+
+# Results tables of the README and datasheet from a make test run folder; CITE names the run.
+tables:
+	$(PYTHON) python/results_table.py $(RUN)/spec/values.csv "$(CITE)" README.md docs/datasheet.md
+	$(PYTHON) python/datasheet_tables.py $(RUN) README.md docs/datasheet.md
 
 # Model sweeps over the corners and supplies, outside CI (about 25 minutes). The six model_fit runs
 # go one after another. PLOT_PYTHON draws the plot and needs matplotlib (requirements-docs.txt).

@@ -57,65 +57,68 @@ holds the extracted array alone, and "schematic" a bench whose other blocks are 
 | latency_events_seen | Code steps and single-bit pulses whose output step is seen at no lag near the latency | at most 0 events | 0 | 0 (tt 250 MS/s) | schematic | met |
 <!-- /results-table -->
 
-The 400 MS/s stretch row (same run, sfdr bench at fclk = 400 MHz): SFDR 55.8 dBc at tt and 52.8 dBc at
-ff_hot; 7.1 dBc at ss_cold and no value at ss_hot, where the clock generator does not divide cleanly at a
-1.25 ns half period (the timing group's bench at 400 MHz gives quarters down to 0.56 ns and bit errors at
-ss_cold, and no quarter phases at ss_hot), so the DAC does not convert. It is a stretch row and gates
-nothing; it is on the pending list.
+@@README400@@
 
-The verdict of that run was SIGNOFF OPEN: everything that failed is on the pending list, so Jujcap is
-not signed off.
+The verdict of that run was SIGNOFF OPEN: everything that failed is on the pending list, so Jujcap is not
+signed off.
 
-The [Jujcap datasheet](docs/datasheet.md) has the pins, timing and plots; the [Design review
-table](docs/review.md) has each finding's bench and figure; [Design failures](docs/failures.md) keeps each
-design failure met.
+The [Jujcap datasheet](docs/datasheet.md) has the pins, timing, model figures, power and plots. The [Design
+review table](docs/review.md) has each finding's bench and figure, [Model sweeps](docs/sweeps.md) the model
+across corners, supplies, tones and mismatch seeds, and [Design failures](docs/failures.md) every design
+failure met so far.
 
 ![Output spectrum at tt, 250 MS/s (extracted array; run named in the plot)](docs/plots/sfdr_tt.png)
 
 ## Use
 
-Two commands do everything on a machine with the tools below:
+You need the tools listed below on the machine. Two commands do everything:
 
     make sim     # the whole DAC at the typical corner: prints SFDR, power and full-scale swing
-    make test    # what CI runs (.ci/run): netlists, logic, pytest, then signoff run on all four corners
+    make test    # what CI runs (.ci/run): netlists, logic, layout, pytest, then signoff run at all four corners
 
-`make sim` takes about 26 minutes (the sfdr run at tt took 20.9 minutes and the swing run 5.2, each
-run alone, on 2026-12-23). `make test` took 91 minutes on 8 cores in the CI run of commit 4897a6b; its log ends
-with the time of each simulation, the total core-minutes, the longest run and the pending list. That run's
-minutes of one core, 597 in all, against the budget of 300 (pending row ci_budget):
+`make sim` takes about 26 minutes (the sfdr run at tt and the swing run, each alone). `make test` runs the
+benches eight at a time, and its log ends with the time of each simulation, the total core-minutes, the
+longest run and the pending list. The minutes of one core that each bench took in the run named in the
+results table, drawn into this table by python/datasheet_tables.py:
 
-| Bench | Runs | Core-minutes | Longest run (min) |
-|---|---|---|---|
-| sfdr | 8 (250 and 400 MS/s, four corners) | 204 | 44.7 (tt, register on transistors) |
-| static | 32 (8 samples, four corners) | 194 | 6.5 |
-| settle | 4 | 78 | 20.4 |
-| latency | 4 | 75 | 19.4 |
-| swing | 4 | 27 | 7.1 |
-| block benches | 30 | 19 | 3.0 |
+<!-- bench-times -->
+<!-- /bench-times -->
 
-Two more
-targets serve the docs: `make blocks BLOCK_BENCHES="msb_pc driver_hd"` runs block benches at every
-corner, and `make plots` draws the plots below from the last `make test` (needs matplotlib,
-requirements-docs.txt).
+The CI budget is 300 core-minutes with no simulation over 30 minutes. It is not met (pending row
+ci_budget).
 
-The project needs `signoff`, its sign-off command (`signoff run signoff/jujcap.toml`). Its last line is
-the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints at the end: the rows not met yet, with their best figure
-and reason, and the parts of the specification not built yet.
+Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. The project needs `signoff`, its
+sign-off command (`signoff run signoff/jujcap.toml`). `SIGNOFF OPEN` means that everything that failed is
+on the pending list, `signoff/pending`, which CI prints at the end. That list holds the rows not met yet,
+with their best figure and reason, and the parts of the specification not built yet.
 
-The capacitor array is the drawn block: `make layout` runs layout/jj_array.tcl in Magic and writes
+The capacitor array is the drawn block. `make layout` runs layout/jj_array.tcl in Magic and writes
 build/layout/jj_array.gds. `signoff run signoff/array.toml` holds the drawn array to DRC, LVS and its own
 rows, and `make test` runs it before the DAC's configuration. Every bench that instantiates `jj_array`
-simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics
+simulates its extracted netlist (capacitance only). The other blocks are simulated from their schematics
 with the wire-load estimates of the floorplan.
 
-The design review's recorded runs live outside CI in signoff/review.toml (for example
-`signoff sim signoff/review.toml held_codes --corner ss_cold --at fclk=2.5e8`), and the path-B skew check
-is benches/review/path_b_skew.patch, applied to a copy of the project before an sfdr run at tt.
+More targets, outside CI:
 
-Tools used from the machine: ngspice 45, xschem, Magic, OpenROAD-flow-scripts ($FLOW_HOME), Yosys with
-read_slang, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (pinned in requirements.txt;
-.ci/run installs them in .venv), and the IHP SG13G2 kit under $PDK_ROOT.
+| Target | What | Time |
+|---|---|---|
+| `make blocks BLOCK_BENCHES="msb_pc driver_hd"` | block benches at every corner | minutes |
+| `make sweeps PLOT_PYTHON=PYTHON` | the model fitted at every corner and both supply ends, run on tones across the band and 200 mismatch seeds; rewrites docs/sweeps.md | about 31 minutes |
+| `make plots RUN=FOLDER LABEL=TEXT PYTHON=PYTHON` | the datasheet's plots from a `make test` run folder | seconds |
+| `make tables RUN=FOLDER CITE=TEXT` | the results tables of this README and the datasheet from a `make test` run folder | seconds |
+
+PYTHON here is a Python with matplotlib (requirements-docs.txt). The design review's recorded runs live
+outside CI in signoff/review.toml (for example `signoff sim signoff/review.toml held_codes --corner ss_cold
+--at fclk=2.5e8`). The path-B skew check is benches/review/path_b_skew.patch, which you apply to a copy of
+the project before an sfdr run at tt.
+
+Tools used from the machine: ngspice 45, xschem, Magic, Netgen, OpenROAD-flow-scripts ($FLOW_HOME), Yosys
+with read_slang, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (pinned in
+requirements.txt; .ci/run installs them in .venv), and the IHP SG13G2 kit under $PDK_ROOT.
+
+## Not built
+
+A derivative-superposition driver for 50 ohm loads, which the specification places in a later release.
 
 ## Files
 
@@ -124,10 +127,11 @@ read_slang, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (pin
 | xschem/ | leaf cells as xschem schematics and symbols, the timing cells drawn from small gate cells (gate_*), netlisted by make into build/xschem/ |
 | layout/ | jj_array.tcl, the array's Magic script, and png.py for its picture |
 | spice/ | the levels above the leaves, hand-written: array, timing, analog, core, top (`jujcap_dac`) |
-| rtl/, tb/ | the deskew register (SystemVerilog), its word bench and reset test; tb/run_rtl.sh is the `rtl` bench |
+| rtl/, tb/ | the deskew register (SystemVerilog), its word bench, its reset test and the bench of the register around the clocked model; tb/run_rtl.sh is the `rtl` bench |
+| model/ | the real-number model (equations, per-word and clocked forms), its block decks and its guide |
 | flow/ | Yosys scripts (mapping to sg13g2_stdcell, gate-level flattening for the bench) and the register's place-and-route on OpenROAD-flow-scripts; flow/run_flow.sh is the `flow` bench |
 | benches/ | ngspice decks of the locked rows; benches/blocks/ the block benches; benches/review/ the review's recorded runs |
-| python/ | measurements (measure.py) and the benches' post-scripts; leafnet.py and v2spice.py for netlists |
-| tests/ | pytest: measurements on planted cases, post-scripts on behavioural waveforms, configuration |
-| signoff/ | the sign-off configuration, the locked limits (a copy; not edited here) and the pending list |
-| docs/ | datasheet, design review table, failure notes, plots |
+| python/ | measurements (measure.py), the benches' post-scripts, the model bench and sweeps, and leafnet.py and v2spice.py for netlists |
+| tests/ | pytest: measurements on planted cases, post-scripts on behavioural waveforms, the model, configuration; tests/cases/ holds the project's own test inputs and the planted fault patches |
+| signoff/ | the sign-off configuration, the locked limits (a copy, not edited here) and the pending list |
+| docs/ | datasheet, design review table, model sweeps, failure notes, plots |

@@ -383,3 +383,25 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Fix: each stage reads its bit a quarter period into its window and again a quarter period into the
   window's second half, and a bit that moved between the two reads voids its word. The fault now gives
   973 failures and the correct register none.
+
+## No operating point at ss_cold after the timing cells were drawn from gates
+- Symptom: in the CI run of commit 8fc2ebb, the sfdr and settle runs at ss_cold gave no value. The sfdr run
+  failed every gmin and source step and then the transient operating point ("singular matrix" at the clock
+  generator's rppd, then at RSTN), and the settle run stopped at 300 ns with "timestep too small" at CLK.
+- Cause: the solver's ordering. The gate-cell netlists are the old flat ones device for device (Netgen),
+  but their nodes come in another order. With KLU the old netlist converged at the first gmin step and the
+  new one not at all. With Sparse 1.3 both converge, and a nodeset on the clock generator's latches did not
+  help under KLU.
+- Fix: the whole-DAC benches solve with Sparse 1.3 (benches/include/options.spice). With it a copy of the sfdr
+  run at ss_cold found its operating point, and a copy of the settle run ran to its end. The static bench, which has no latches, keeps
+  KLU.
+
+## The spurs beside the tone at ss_hot
+- Symptom: at ss_hot the sfdr run's largest spurs are at bins 30 and 32, beside the tone, with the image at
+  -53.8 dBc and SNDR 41.7 dB, against -70 dBc and 48 dB at the other corners (CI run of commit 8fc2ebb).
+- Cause: start-up inside the record. Fitted against an ideal DAC with the recursion, window by window, the
+  gain is 3 % high in words 16-23 and 1.2 % in words 24-31 and settles with a time constant of about 8
+  words. The record starts at word 18. At tt the gain is settled by word 16.
+- Fix: not in the bench yet. A copy with a lead-in of 42 words instead of 18 gives 54.2 dBc, SNDR 48.0 dB
+  and image -69.6 dBc at ss_hot (run build/signoff/leadin_sshot, 2026-12-23). It adds 24 words (16 %) to
+  each sfdr run, against a CI budget that is already over.
