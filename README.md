@@ -57,7 +57,9 @@ holds the extracted array alone, and "schematic" a bench whose other blocks are 
 | latency_events_seen | Code steps and single-bit pulses whose output step is seen at no lag near the latency | at most 0 events | 0 | 0 (tt 250 MS/s) | schematic | met |
 <!-- /results-table -->
 
-@@README400@@
+The 400 MS/s stretch row converts at tt and ff_hot only. At ss the clock generator's divide-by-two does
+not divide cleanly at a 1.25 ns half period, so the DAC does not convert there. The datasheet's table of
+corners has its figures; it is a stretch row, gates nothing, and is on the pending list.
 
 The verdict of that run was SIGNOFF OPEN: everything that failed is on the pending list, so Jujcap is not
 signed off.
