@@ -123,8 +123,8 @@ runs of 2026-12-22):
 <!-- /results-table -->
 
 The tables of this section are drawn by `make tables` from a finished CI run. The CI run of commit
-f4e17e0 had not finished when this page was written, so the tables marked below are empty and the results
-table above is still that of an earlier run.
+f4e17e0 had not finished when this page was written, so the results table above and the tables below are
+empty. The README's results table is that of the CI run of commit 4897a6b.
 
 Whole DAC at each corner, from the same run (sfdr bench, 128 period means, tone at bin 31, extracted
 array, schematic elsewhere), drawn into this table by python/datasheet_tables.py:
