@@ -102,7 +102,7 @@ tables:
 	$(PYTHON) python/results_table.py $(RUN)/spec/values.csv "$(CITE)" README.md docs/datasheet.md
 	$(PYTHON) python/datasheet_tables.py $(RUN) README.md docs/datasheet.md
 
-# Model sweeps over the corners and supplies, outside CI (about 25 minutes). The six model_fit runs
+# Model sweeps over the corners and supplies, outside CI (about 31 minutes). The six model_fit runs
 # go one after another. PLOT_PYTHON draws the plot and needs matplotlib (requirements-docs.txt).
 PLOT_PYTHON ?= $(PYTHON)
 sweeps: netlist logic layout

@@ -78,7 +78,7 @@ You need the tools listed below on the machine. Two commands do everything:
     make sim     # the whole DAC at the typical corner: prints SFDR, power and full-scale swing
     make test    # what CI runs (.ci/run): netlists, logic, layout, pytest, then signoff run at all four corners
 
-`make sim` takes about 26 minutes (the sfdr run at tt and the swing run, each alone). `make test` runs the
+`make sim` takes about 30 minutes (on 2026-12-23 the sfdr run at tt took 25 minutes beside other runs, and the swing run about 5). `make test` runs the
 benches eight at a time, and its log ends with the time of each simulation, the total core-minutes, the
 longest run and the pending list. The minutes of one core that each bench took in the run named in the
 results table, drawn into this table by python/datasheet_tables.py:
