@@ -42,8 +42,8 @@ its figures are and names its run.
 | CLK | in | CMOS | up to 250 MHz (400 MHz is a stretch target), from 50 ohm with 50 ps edges; the rising edge samples D |
 | D[7:0] | in | CMOS | offset binary, D7 the MSB, sampled on the rising CLK edge (see Timing) |
 | RSTN | in | CMOS, active low | synchronous reset, sampled as D is |
-| VREFT, VREFB | in | 0.27 V and 0.10 V | the array's reference levels; each pin sources about 20 uA, its buffer's replica current |
-| IBIAS | in | 50 uA into the pin | NMOS diode to VSS at about 0.50 V |
+| VREFT, VREFB | in | 0.27 V and 0.10 V | the array's reference levels; each pin sources about 35 uA, the replica's 15 uA and the level shift's 20 uA |
+| IBIAS | in | 50 uA into the pin | NMOS diode to VSS |
 | OUTP, OUTN | out | common mode about 0.30 V | 300 mVpp differential full scale into 2 pF per side and 1 kohm across |
 
 While RSTN is low at a rising CLK edge, every register of the deskew register loads mid-scale 0x80
@@ -136,13 +136,14 @@ Circuit is the largest spur of the output less an ideal DAC of the same codes, w
 output recursion fitted, against the tone. At tt it shows the margin better than SFDR, because the
 quantised tone alone gives 57.4 dBc.
 
-At ss_hot the largest spurs sit beside the tone (bins 30 and 32). They are the DAC's start-up inside the
-record. The bench records 128 words after a lead-in of 18 words, and at ss_hot the gain is still 3 % high in
-words 16 to 23 and 1.2 % in words 24 to 31, settling with a time constant of about 8 words (CI run of
-commit 8fc2ebb, read from its sfdr waveform). The same run at ss_hot with a lead-in of 42 words (run
-build/signoff/leadin_sshot of 2026-12-23, a copy with only the lead-in changed) gives SFDR 54.2 dBc, SNDR
-48.0 dB and image -69.6 dBc, so the steady-state figures at ss_hot are those. Allow about 40 words (160 ns)
-after power-up before you rely on the full SFDR.
+At ss_hot the largest spurs sit beside the tone (bins 30 and 32). They come from the bench's own start, not
+from a power-up. The bench starts from a DC operating point with the supply already up, and the references
+then move from that point to their level under the array's switching load. It records 128 words after a
+lead-in of 18 words, and at ss_hot the gain is still 3 % high in words 16 to 23 and 1.2 % in words 24 to 31,
+settling with a time constant of about 8 words (CI run of commit 8fc2ebb, read from its sfdr waveform). The
+same run at ss_hot with a lead-in of 42 words (run build/signoff/leadin_sshot of 2026-12-23, a copy with only
+the lead-in changed) gives SFDR 54.2 dBc, SNDR 48.0 dB and image -69.6 dBc, so the steady-state figures at
+ss_hot are those.
 
 ## Model
 
@@ -201,8 +202,10 @@ schematic elsewhere.
   At bin 31 of 128 the output recursion makes the tone smaller at the driver, so HD3 is lower there.
 - SNDR on the model is 45.0-46.4 dB across the band at tt, against the stretch target of 46 dB. The
   driver's HD3 and the quantisation share that budget.
-- Start-up. The first 40 words after power-up (160 ns) at ss_hot carry a gain error of up to a few
-  percent (see Performance).
+- Start-up. After a fast supply ramp the output is not valid until the bias and both reference buffers
+  have started. The bias mirrors charge first from the 50 uA pin current, and then each buffer's replica
+  node charges from its 15 uA. This takes longer than 160 ns at every corner. No start-up time is given,
+  because no power-up run of the whole DAC has been made for this datasheet.
 - 400 MS/s works at tt and ff_hot only. At ss the clock generator's divide-by-two does not divide cleanly
   at a 1.25 ns half period, so the DAC does not convert.
 - Block budgets not yet met, each on the pending list with its best figure: the array's share ratio (the

@@ -29,6 +29,7 @@ array was drawn (R1-R9, S1-S4 in their first figures) are on the schematic netli
 | R14 | The CI budget did not close | CI's log (python/bench_times.py prints every run, the total core-minutes and the longest run); the static ramp at two words per code read through the fitted recursion; the register on transistors only in the tt sfdr run; KLU; a shorter lead-in; the share ratio judged once, in the array's configuration | CI of commit 4897a6b on a clean clone (2026-12-23): 597 core-minutes (sfdr 204, static 194, settle 78, latency 75, swing 27, block benches 19), 91 minutes on 8 cores; longest run 44.7 minutes (sfdr at tt, register on transistors); budget 300 core-minutes and 30 minutes | open (pending row ci_budget) |
 | R15 | The eq wires of the two paths differed with four rows | layout/jj_array.tcl: P above N mirrored about the eq line, A and B of a stage side by side, VSS shapes on Metal1 to Metal5 between the tops; benches/blocks/array_share.sp and share_ratio.sp on the extracted array (signoff/array.toml; runs build/w/layout/cut2 of 2026-12-23) | top capacitance 352.3 fF, equal within 0.012 fF over all 36 tops, A against B within 0.008 fF; top-to-top coupling 0.017 fF between share partners and 0.029 fF to the next column (1.5 fF in the first drawing); share error 157 ppm at tt against 161 on the schematic | met for A against B; the share-ratio budget open (pending) |
 | R16 | The reset claims did not hold | rtl/jujcap_deskew.sv: a synchronous reset loads 0x80 into every register, the falling-edge ones included; tb/deskew_reset_tb.sv holds rst_n low from power-up with din unknown, then asserts it twice among random words, and checks every 0.25 ns from one period after the first fall that no output bit is unknown and that the output is 0x80 once rst_n has been low a whole period; run on the RTL and on the gate netlist by the rtl bench | `signoff sim signoff/jujcap.toml rtl` of 2026-12-23: 0 failures in 6,464 checks on each view | met |
+| R17 | The datasheet's power-up time, reference pin current and IBIAS level were false | xschem/refbuf.sch's currents; no power-up run | each reference pin sources 15 + 20 uA | datasheet corrected; no start-up time given |
 
 ## Crossings
 
