@@ -12,7 +12,7 @@
 .func lwd(m) {u(m+0.5)*u(47.5-m)*lw(m) + fs(m-48)}
 .func word(n) {lwd(n - 16)}
 
-.include benches/include/dac.spice
+.include benches/include/dac_beh.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/clock.spice

@@ -13,7 +13,7 @@
 .func sq(j) {sw(floor((j - 12) / 3))}
 .func word(n) {sq(n - nslow*u(n - nslow + 0.5))}
 
-.include benches/include/dac.spice
+.include benches/include/dac_beh.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/clock2.spice

@@ -9,7 +9,15 @@
 .csparam vsup = {vdd}
 .func word(n) {floor(127.5 + 127.5 * sin(2 * pi * 31 * n / 128) + 0.5)}
 
+* The deskew register is on gate cells in the tt run at 250 MS/s, which carries the power row, and is
+* its behavioural view in the other runs, because the gate cells are more than half of a run's time.
+* The model bench sets gatereg = 0 for its own tt run.
+.param gatereg = {vdd == 1.2 && fclk == 2.5e8}
+.if (gatereg == 1)
 .include benches/include/dac.spice
+.else
+.include benches/include/dac_beh.spice
+.endif
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
 
 .include benches/include/dpins.spice

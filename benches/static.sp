@@ -14,7 +14,6 @@
 .csparam NWORD={NLEAD + NPER*NCODE}
 .csparam TSTOP={(NLEAD + NPER*NCODE + 7)*(1/fclk+TSTR)}
 .func wcode(n) {255*(1 - u(n - 5.5)) + u(n - NLEAD + 0.5)*min(NCODE - 1, floor((n - NLEAD)/NPER))}
-.func wbit(n, k) {floor(wcode(n)/pow(2, k) + 1e-6) - 2*floor(wcode(n)/pow(2, k + 1) + 1e-6)}
 .func worda(x) {2*floor(x/(2*TP))}
 .func wordb(x) {2*floor((x - TP)/(2*TP)) + 1}
 
@@ -61,22 +60,42 @@ VR0 R0 0 PULSE(0 {vdd} {TG/2-TR/2+TEQ+TGE} {TR} {TR} {TW/2+TSTR-TG-TR-TEQ-TGE} {
 VR2 R2 0 PULSE(0 {vdd} {TP+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TW/2+TSTR-TG-TR-TEQ-TGE} {2*TP})
 
 * bits, a quarter before precharge
-BBIT_0_A BIT_0_A 0 V = wbit(worda(time - (TW/2+TSTR)), 0)
-BBIT_0_B BIT_0_B 0 V = wbit(wordb(time - (TW/2+TSTR)), 0)
-BBIT_1_A BIT_1_A 0 V = wbit(worda(time - TP), 1)
-BBIT_1_B BIT_1_B 0 V = wbit(wordb(time - TP), 1)
-BBIT_2_A BIT_2_A 0 V = wbit(worda(time - (TP+TW/2+TSTR)), 2)
-BBIT_2_B BIT_2_B 0 V = wbit(wordb(time - (TP+TW/2+TSTR)), 2)
-BBIT_3_A BIT_3_A 0 V = wbit(worda(time - 2*TP), 3)
-BBIT_3_B BIT_3_B 0 V = wbit(wordb(time - 2*TP), 3)
-BBIT_4_A BIT_4_A 0 V = wbit(worda(time - (2*TP+TW/2+TSTR)), 4)
-BBIT_4_B BIT_4_B 0 V = wbit(wordb(time - (2*TP+TW/2+TSTR)), 4)
-BBIT_5_A BIT_5_A 0 V = wbit(worda(time - 3*TP), 5)
-BBIT_5_B BIT_5_B 0 V = wbit(wordb(time - 3*TP), 5)
-BBIT_6_A BIT_6_A 0 V = wbit(worda(time - (3*TP+TW/2+TSTR)), 6)
-BBIT_6_B BIT_6_B 0 V = wbit(wordb(time - (3*TP+TW/2+TSTR)), 6)
-BBIT_7_A BIT_7_A 0 V = wbit(worda(time - (4*TP+TW/2+TSTR)), 7)
-BBIT_7_B BIT_7_B 0 V = wbit(wordb(time - (4*TP+TW/2+TSTR)), 7)
+* Each bit reads its word's code from a node of its own, because a nested .func is expanded in place at
+* every use: bits computed from the time took a third of the run (tt, 2026-12-24: 106 s against 72 s
+* over 67 words, with the same levels to the last digit).
+.func cbit(c, k) {floor(c/pow(2, k) + 1e-6) - 2*floor(c/pow(2, k + 1) + 1e-6)}
+BC_0_A C_0_A 0 V = wcode(worda(time - (TW/2+TSTR)))
+BBIT_0_A BIT_0_A 0 V = cbit(v(C_0_A), 0)
+BC_0_B C_0_B 0 V = wcode(wordb(time - (TW/2+TSTR)))
+BBIT_0_B BIT_0_B 0 V = cbit(v(C_0_B), 0)
+BC_1_A C_1_A 0 V = wcode(worda(time - TP))
+BBIT_1_A BIT_1_A 0 V = cbit(v(C_1_A), 1)
+BC_1_B C_1_B 0 V = wcode(wordb(time - TP))
+BBIT_1_B BIT_1_B 0 V = cbit(v(C_1_B), 1)
+BC_2_A C_2_A 0 V = wcode(worda(time - (TP+TW/2+TSTR)))
+BBIT_2_A BIT_2_A 0 V = cbit(v(C_2_A), 2)
+BC_2_B C_2_B 0 V = wcode(wordb(time - (TP+TW/2+TSTR)))
+BBIT_2_B BIT_2_B 0 V = cbit(v(C_2_B), 2)
+BC_3_A C_3_A 0 V = wcode(worda(time - 2*TP))
+BBIT_3_A BIT_3_A 0 V = cbit(v(C_3_A), 3)
+BC_3_B C_3_B 0 V = wcode(wordb(time - 2*TP))
+BBIT_3_B BIT_3_B 0 V = cbit(v(C_3_B), 3)
+BC_4_A C_4_A 0 V = wcode(worda(time - (2*TP+TW/2+TSTR)))
+BBIT_4_A BIT_4_A 0 V = cbit(v(C_4_A), 4)
+BC_4_B C_4_B 0 V = wcode(wordb(time - (2*TP+TW/2+TSTR)))
+BBIT_4_B BIT_4_B 0 V = cbit(v(C_4_B), 4)
+BC_5_A C_5_A 0 V = wcode(worda(time - 3*TP))
+BBIT_5_A BIT_5_A 0 V = cbit(v(C_5_A), 5)
+BC_5_B C_5_B 0 V = wcode(wordb(time - 3*TP))
+BBIT_5_B BIT_5_B 0 V = cbit(v(C_5_B), 5)
+BC_6_A C_6_A 0 V = wcode(worda(time - (3*TP+TW/2+TSTR)))
+BBIT_6_A BIT_6_A 0 V = cbit(v(C_6_A), 6)
+BC_6_B C_6_B 0 V = wcode(wordb(time - (3*TP+TW/2+TSTR)))
+BBIT_6_B BIT_6_B 0 V = cbit(v(C_6_B), 6)
+BC_7_A C_7_A 0 V = wcode(worda(time - (4*TP+TW/2+TSTR)))
+BBIT_7_A BIT_7_A 0 V = cbit(v(C_7_A), 7)
+BC_7_B C_7_B 0 V = wcode(wordb(time - (4*TP+TW/2+TSTR)))
+BBIT_7_B BIT_7_B 0 V = cbit(v(C_7_B), 7)
 
 * precharge drives
 .subckt pcdrive WIN BIT PH PHB PL PLB

@@ -8,7 +8,7 @@
 .csparam tck = {tck}
 .func word(n) {255 * u(n - 15.5)}
 
-.include benches/include/dac.spice
+.include benches/include/dac_beh.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/clock.spice

@@ -9,7 +9,7 @@
 * codes 0x00, 0x55, 0xAA, 0xFF, 0x00
 .func word(n) {85*u(n - 29.5)*(floor((n - 30)/14) + 1)*u(71.5 - n)}
 
-.include benches/include/dac.spice
+.include benches/include/dac_beh.spice
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
 .include benches/include/clock.spice

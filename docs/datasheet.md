@@ -13,8 +13,10 @@ side. An open-loop driver buffers the array's output node into the load.
 
 Every figure in this datasheet is a simulation. The capacitor array is drawn, and every bench that contains
 it simulates its extracted netlist (capacitance only). The clock generator, stage buffers, reference
-buffers, bias and driver are simulated from their schematics with wire-load estimates. Model figures come
-from the real-number model, with its parameters fitted to block simulations. Each table says which of these
+buffers, bias and driver are simulated from their schematics with wire-load estimates. The deskew register
+is simulated as its gate netlist in the sfdr run at tt and 250 MS/s, which gives the power figure. Every other
+whole-DAC run uses a behavioural view of the register with the same bits and a clock-to-output of about
+0.4 ns, the slow corner's figure. Model figures come from the real-number model, with its parameters fitted to block simulations. Each table says which of these
 its figures are and names its run.
 
 ## Block diagram

@@ -405,3 +405,15 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Fix: not in the bench yet. A copy with a lead-in of 42 words instead of 18 gives 54.2 dBc, SNDR 48.0 dB
   and image -69.6 dBc at ss_hot (run build/signoff/leadin_sshot, 2026-12-23). It adds 24 words (16 %) to
   each sfdr run, against a CI budget that is already over.
+
+## Whole-DAC runs too long for CI
+- Symptom: the clean-clone CI run of commit 4ee0ebc took 139 minutes on 8 cores and 934 core-minutes, and
+  CI stopped at its 120-minute limit. The settle run at ff_hot stopped at 307 ns with 'timestep too small'
+  at the D0 pin's source.
+- Cause: the deskew register's gate netlist is 1,172 of the whole DAC's 2,989 transistors and more than
+  half of each run's time (tt, 15 words: 265 s with it, 102 s with its outputs taken straight from the pins).
+  In the static bench, bits computed from the time through nested functions took a third of the run.
+- Fix: the whole-DAC benches other than the tt sfdr run use a behavioural view of the register
+  (spice/deskew_beh.spice), which gives the gate netlist's bits at tt in tests/test_deskew_views.py, and
+  the sfdr figure at ss_hot to four digits (50.16 dBc). The settle run at ff_hot now runs to its end
+  (0.127 LSB). The static bits read code nodes. The whole CI time is not measured yet.
