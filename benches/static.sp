@@ -61,8 +61,7 @@ VR2 R2 0 PULSE(0 {vdd} {TP+TG/2-TR/2+TEQ+TGE} {TR} {TR} {TW/2+TSTR-TG-TR-TEQ-TGE
 
 * bits, a quarter before precharge
 * Each bit reads its word's code from a node of its own, because a nested .func is expanded in place at
-* every use: bits computed from the time took a third of the run (tt, 2026-12-24: 106 s against 72 s
-* over 67 words, with the same levels to the last digit).
+* every use (tt, 67 words, 2026-12-24: 72 s against 106 s, with the same levels to the last digit).
 .func cbit(c, k) {floor(c/pow(2, k) + 1e-6) - 2*floor(c/pow(2, k + 1) + 1e-6)}
 BC_0_A C_0_A 0 V = wcode(worda(time - (TW/2+TSTR)))
 BBIT_0_A BIT_0_A 0 V = cbit(v(C_0_A), 0)

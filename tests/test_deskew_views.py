@@ -52,7 +52,9 @@ def test_behavioural_register_gives_the_gate_netlists_bits(tmp_path):
         assert np.array_equal(got, want), f"bit {k} differs at {samples[got != want]}"
 
         # the behavioural view switches later, near the slow corner's clock to output
-        late = crossings(tb, behaviour[:, k], 0.6) - crossings(tg, gates[:, k], 0.6)
+        edges_b, edges_g = crossings(tb, behaviour[:, k], 0.6), crossings(tg, gates[:, k], 0.6)
+        assert len(edges_b) == len(edges_g), f"bit {k}: {len(edges_b)} edges against {len(edges_g)}"
+        late = edges_b - edges_g
         print(f"bit {k}: {len(late)} edges, {1e12 * late.min():.0f} to {1e12 * late.max():.0f} ps later")
         assert len(late) >= 8
         assert 0 < late.min() and late.max() < 300e-12

@@ -415,5 +415,5 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   In the static bench, bits computed from the time through nested functions took a third of the run.
 - Fix: the whole-DAC benches other than the tt sfdr run use a behavioural view of the register
   (spice/deskew_beh.spice), which gives the gate netlist's bits at tt in tests/test_deskew_views.py, and
-  the sfdr figure at ss_hot to four digits (50.16 dBc). The settle run at ff_hot now runs to its end
-  (0.127 LSB). The static bits read code nodes. The whole CI time is not measured yet.
+  the sfdr figure at ss_hot to four digits (50.16 dBc, `signoff sim` at ss_hot, 2026-12-24). The settle
+  run at ff_hot now runs to its end (0.127 LSB, `signoff sim` at ff_hot, 2026-12-24). The static bits read code nodes. The whole CI time is not measured yet.
