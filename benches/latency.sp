@@ -17,10 +17,11 @@
 .include benches/include/pins.spice
 .include benches/include/clock.spice
 .include benches/include/options.spice
-Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_beh
 
 .tran 200p {t0 + 98*tck}
 .control
+set num_threads=1
 save v(outp) v(outn) v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 run
 let vout = v(outp) - v(outn)

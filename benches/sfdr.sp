@@ -11,14 +11,16 @@
 
 * The deskew register is on gate cells in the tt run at 250 MS/s, which carries the power row, and is
 * its behavioural view in the other runs, because the gate cells are more than half of a run's time.
-* The model bench sets gatereg = 0 for its own tt run.
+* The model bench sets gatereg = 0 for its own tt run. The .if chooses the instance, since ngspice keeps
+* the first of two subcircuits of one name even in a false branch.
+.include build/logic/deskew.spice
+.include benches/include/dac_beh.spice
 .param gatereg = {vdd == 1.2 && fclk == 2.5e8}
 .if (gatereg == 1)
-.include benches/include/dac.spice
-.else
-.include benches/include/dac_beh.spice
-.endif
 Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac
+.else
+Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_dac_beh
+.endif
 
 .include benches/include/dpins.spice
 .include benches/include/pins.spice
@@ -27,6 +29,7 @@ Xdut CLK D0 D1 D2 D3 D4 D5 D6 D7 RSTN VREFT VREFB IBIAS OUTP OUTN VDD 0 jujcap_d
 
 .tran 200p {tstop}
 .control
+set num_threads=1
 save v(outp) v(outn) v(xdut.xcore.sn_7_a) v(xdut.xcore.sn_7_b) i(vdd) i(vreft) i(vrefb) v(ibias)
 run
 

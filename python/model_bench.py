@@ -254,7 +254,7 @@ def transistor_tone(header, netlist, fclk, vdd):
     return need(found, "sfdr_dbc"), need(found, "circuit_dbc"), need(found, "sndr_db")
 
 
-def main(compare):
+def main(mode):
     header, netlist = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
     folder = Path(env("SIGNOFF_DIR"))
     fclk = float(os.environ.get("SIGNOFF_FCLK", "250e6"))
@@ -268,6 +268,12 @@ def main(compare):
     share_e = share_errors(mid)
     units = [v for k, v in mid.items() if not k.startswith("out")]
     cu = 1e-15 * float(np.mean(units))
+    figures["model_share_e_max_ppm"] = 1e6 * np.max(np.abs(share_e))
+    figures["model_share_e_mean_ppm"] = 1e6 * np.mean(share_e)
+    figures["model_unit_ff"] = 1e15 * cu
+    if mode == "caps":
+        report(figures)
+        return
 
     # driver: gain, input capacitance, HD3
     driver_folder, output = run_deck("model/decks/driver.sp", "driver", header, netlist, deck_params)
@@ -294,9 +300,6 @@ def main(compare):
               "a_out": a_out, "kick0": kick0, "kick1": kick1, "share_e": share_e}
     params_file = folder / "model_params.txt"
     write_params(params_file, params)
-    figures["model_share_e_max_ppm"] = 1e6 * np.max(np.abs(share_e))
-    figures["model_share_e_mean_ppm"] = 1e6 * np.mean(share_e)
-    figures["model_unit_ff"] = 1e15 * cu
     figures["model_a_caps"] = float(np.mean(a_caps))
     figures["model_a_out_a"] = a_out[0]
     figures["model_a_out_b"] = a_out[1]
@@ -320,7 +323,7 @@ def main(compare):
     figures["model_hd3_dbc"] = got["hd3_dbc"]
     figures["model_circuit_dbc"] = model_distortion(points)
     log(f"model tone: SFDR {got['sfdr_dbc']:.2f} dBc")
-    if not compare:
+    if mode == "fit":
         report(figures)
         return
 
@@ -357,9 +360,9 @@ def report(figures):
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] not in ([], ["fit"]):
-            raise BenchError("usage: model_bench.py [fit]")
-        main(compare=not sys.argv[1:])
+        if sys.argv[1:] not in ([], ["fit"], ["caps"]):
+            raise BenchError("usage: model_bench.py [fit | caps]")
+        main(sys.argv[1] if sys.argv[1:] else "compare")
     except (BenchError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

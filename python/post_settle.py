@@ -8,10 +8,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-SKIP = 12          # periods of warm-up before words are compared
-NSLOW = 44         # words of each half
-ZERO = (16, 17, 18)      # output periods of held code 0 (words 9..11)
-FULL = (40, 41, 42)      # output periods of held code 255 (words 33..35)
+SKIP = 20          # periods of warm-up before words are compared
+NSLOW = 52         # words of each half
+ZERO = (24, 25, 26)      # output periods of held code 0 (words 17..19)
+FULL = (48, 49, 50)      # output periods of held code 255 (words 41..43)
 
 
 def number_words(times, t0, t1, period, shift=0.0):

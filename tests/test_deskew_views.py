@@ -12,14 +12,15 @@ TCK = 4e-9
 T0 = 3 * TCK
 
 
-def start(folder, view):
+def start(folder, view, cell):
     folder.mkdir()
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     header = [f".lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
               f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
               f".include {ROOT / view}"]
     deck = (ROOT / "tests/cases/deskew_views.sp").read_text().splitlines()
-    text = deck[:1] + header + [line.replace("benches/", f"{ROOT}/benches/") for line in deck[1:]]
+    body = [line.replace("benches/", f"{ROOT}/benches/") for line in deck[1:]]
+    text = deck[:1] + header + [line.replace(" jujcap_deskew", f" {cell}") for line in body]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
     env = {**os.environ, "PDK_ROOT": str(KIT.parent), "PDK": "ihp-sg13g2"}
     print(f"ngspice: {view}", flush=True)
@@ -34,8 +35,9 @@ def crossings(t, v, level):
 
 
 def test_behavioural_register_gives_the_gate_netlists_bits(tmp_path):
-    views = {"gates": "build/logic/deskew.spice", "behaviour": "spice/deskew_beh.spice"}
-    runs = {name: start(tmp_path / name, view) for name, view in views.items()}
+    views = {"gates": ("build/logic/deskew.spice", "jujcap_deskew"),
+             "behaviour": ("spice/deskew_beh.spice", "jujcap_deskew_beh")}
+    runs = {name: start(tmp_path / name, view, cell) for name, (view, cell) in views.items()}
     lines = {}
     for name, run in runs.items():
         log, _ = run.communicate(timeout=900)

@@ -191,7 +191,7 @@ def test_static_refuses_an_unreadable_line(tmp_path):
 def settle_codes():
     """One half of the settle bench's sequence."""
     runs = [0, 255, 0, 128, 127, 255]
-    return [0] * 12 + [c for c in runs for _ in range(3)] + [255] * 6 + [0] * 8
+    return [0] * 20 + [c for c in runs for _ in range(3)] + [255] * 6 + [0] * 8
 
 
 def settle_wave(path, a_fast=0.79, period=4e-9, lsb_fast=0.0013):

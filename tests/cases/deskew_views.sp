@@ -23,6 +23,7 @@ C7 Q7 0 20f
 .option method=trap reltol=1e-3
 .tran 20p 100n
 .control
+set num_threads=1
 run
 wrdata lines.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .endc

@@ -414,6 +414,38 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
   half of each run's time (tt, 15 words: 265 s with it, 102 s with its outputs taken straight from the pins).
   In the static bench, bits computed from the time through nested functions took a third of the run.
 - Fix: the whole-DAC benches other than the tt sfdr run use a behavioural view of the register
-  (spice/deskew_beh.spice), which gives the gate netlist's bits at tt in tests/test_deskew_views.py, and
-  the sfdr figure at ss_hot to four digits (50.16 dBc, `signoff sim` at ss_hot, 2026-12-24). The settle
-  run at ff_hot now runs to its end (0.127 LSB, `signoff sim` at ff_hot, 2026-12-24). The static bits read code nodes. The whole CI time is not measured yet.
+  (spice/deskew_beh.spice), which gives the gate netlist's bits at tt in tests/test_deskew_views.py. The
+  settle run at ff_hot now runs to its end (0.127 LSB, `signoff sim` at ff_hot, 2026-12-24). The static
+  bits read code nodes. The sfdr bench did not take the view until the next entry's fix.
+
+## The sfdr bench never took the behavioural register
+- Symptom: in the clean-clone CI run of commit c4c0716 the sfdr runs outside tt took 27-40 minutes, near
+  the 42 minutes of the tt run on gate cells, and the ss_hot figure had not moved from the gate netlist's.
+- Cause: ngspice keeps the first of two subcircuits of one name and ignores the second, even when it sits
+  in a false .if branch (a small deck with a 1 kohm and a 2 kohm view printed the 1 kohm current under the
+  false branch, and the warning "redefinition of .subckt"). The deck chose the view by .if around the
+  two includes, so every run got the gate netlist.
+- Fix: the behavioural register is its own subcircuit (jujcap_deskew_beh) under a bench top of its own
+  (jujcap_dac_beh, benches/include/dac_beh.spice), and the sfdr deck chooses the instance by .if. A
+  12-word copy of the ss_hot run took 106 s against 180 s, and the run itself 19.5 minutes with
+  50.41 dBc, against 50.16 dBc on gate cells (`signoff sim` at ss_hot, 2026-12-24, two runs beside it).
+  The view's registers now take their clock and reset as logic levels found once for the view, so that
+  each register evaluates two smooth steps, not eight.
+
+## Two threads for each whole-DAC run
+- Symptom: a 12-word copy of the sfdr run at ss_hot used 258 s of processor time in 134 s.
+- Cause: the whole-DAC decks did not set num_threads, and ngspice then loads the devices on two threads.
+  Alone, the second thread saved a quarter of the time; in CI, with eight runs side by side, it takes a
+  core that another run needed, and the thread itself costs about 40 % more processor time.
+- Fix: every deck sets num_threads=1. The same copy took 180 s on one thread.
+
+## Settle at ss_hot over its limit with the behavioural register
+- Symptom: the settle row read 0.507 LSB at ss_hot against 0.5 in the clean-clone CI run of commit
+  c4c0716 (0.451 LSB before, with the register on gate cells).
+- Cause: not the last stage's settling. The error fell word by word, 0.51, 0.46, 0.24 and 0.18 LSB, over
+  the first four compared output periods, which all hold code 0 since the start: the references moving
+  from the bench's operating point to their level under the array's switching load. Why the behavioural
+  register made that move larger was not checked; its start-up state differs from the gate netlist's.
+- Fix: 20 words of code 0 lead the pattern in each half instead of 12, so that the compared words and the
+  held levels that scale them come after that move; each run is 17 % longer. At ss_hot the row reads
+  0.217 LSB at a code step (`signoff sim` at ss_hot, 2026-12-24), and the first compared words 0.10 LSB.

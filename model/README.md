@@ -56,15 +56,16 @@ N, and zeros where an index does not apply. Names not listed stop the run.
 
 `python/model_bench.py` runs the block decks in `model/decks/` through the netlist that signoff hands it
 (the extracted array, the driver's schematic) and writes the parameters to `model_params.txt` in its run
-folder. Two command benches of signoff/jujcap.toml call it:
+folder. Three command benches of signoff/jujcap.toml call it:
 
 | Bench | Runs | Prints |
 |---|---|---|
+| model_caps | the array's capacitance deck alone, at every corner (under a minute) | the share errors and the unit size |
 | model_fit | the block decks and the model on the sfdr bench's tone, at every corner (about 3 minutes) | the parameters, the model's SFDR, image, HD3 and circuit distortion |
 | model | the same, the model with noise and mismatch on nine tones across the band and eight seeds, and the transistor sfdr deck on the same tone (about 25 minutes, tt only) | also sndr_min_db, the transistor run's SFDR and circuit distortion, and sfdr_gap_db |
 
 The unit-size fault of the array (tests/cases/unit_size.patch) moves share_e of the pairs around stage 3
-by about 4700 ppm, which the row model_share_error of model_fit catches.
+by about 4700 ppm, which the row model_share_error of model_caps catches.
 
 ## Not modelled
 
