@@ -167,7 +167,7 @@ corners, the supply ends, tones and 200 mismatch seeds are in [Model sweeps](swe
 
 The unit-size fault (tests/cases/unit_size.patch, stage 3's units 13.7 um instead of 14 um) moves the
 model's share error of the pairs around stage 3 to 4672 ppm against 100 and its image from -75 to -70 dBc
-(a copy of 2026-12-23, before a_out was read from the driver's period means). The row model_share_error
+(a copy of 2026-12-23, before a_out was read from the driver's period means). The row model_share_caps
 of model_caps catches it in CI.
 
 ## Power

@@ -60,12 +60,12 @@ folder. Three command benches of signoff/jujcap.toml call it:
 
 | Bench | Runs | Prints |
 |---|---|---|
-| model_caps | the array's capacitance deck alone, at every corner (under a minute) | the share errors and the unit size |
+| model_caps | the array's capacitance deck alone, at every corner (under a minute) | the share errors and the unit size, for the row model_share_caps |
 | model_fit | the block decks and the model on the sfdr bench's tone, at every corner (about 3 minutes) | the parameters, the model's SFDR, image, HD3 and circuit distortion |
 | model | the same, the model with noise and mismatch on nine tones across the band and eight seeds, and the transistor sfdr deck on the same tone (about 25 minutes, tt only) | also sndr_min_db, the transistor run's SFDR and circuit distortion, and sfdr_gap_db |
 
 The unit-size fault of the array (tests/cases/unit_size.patch) moves share_e of the pairs around stage 3
-by about 4700 ppm, which the row model_share_error of model_caps catches.
+by about 4700 ppm, which the rows model_share_error (model_fit) and model_share_caps (model_caps, the bench the planted fault runs) catch.
 
 ## Not modelled
 
