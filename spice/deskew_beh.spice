@@ -8,9 +8,8 @@
 .func jd_on(x, s) {0.5*(1 + tanh((x - 0.5*s)/0.03))}
 
 * One edge-triggered register. Its clock and reset come as logic levels CKH and RH (0 to 1 V), found once
-* for the whole view, because each level found inside every register made the view cost 8.5 ms a Newton
-* iteration (ss_hot, alone: 4,294 iterations in 36 s), near half of the whole DAC's. The master tracks D
-* while the clock is low (high for a falling-edge register), the slave takes the master on the other
+* for the whole view, so that each register evaluates two smooth steps instead of eight. The master tracks
+* D while the clock is low (high for a falling-edge register), the slave takes the master on the other
 * level. The reset, sampled like D, loads mid.
 .subckt jd_ff D RH CKH Q VDD VSS mid=0 fall=0
 * master: 1 mS into 10 fF tracks in 10 ps, and holds to 4e-18 of that
