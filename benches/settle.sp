@@ -9,7 +9,7 @@
 .csparam tck = {tck}
 .csparam nslow = {nslow}
 * code runs of three words after 20 words of code 0, in which the references move from the operating
-* point to the array's switching load (with 12, ss_hot showed that move as 0.51 LSB on the held zero)
+* point to the array's switching load (with 12, ss_hot showed that move as 0.51 LSB on the held zero in the CI run of commit c4c0716)
 .func sw(m) {255*u(m-0.5)*u(1.5-m) + 128*u(m-2.5)*u(3.5-m) + 127*u(m-3.5)*u(4.5-m) + 255*u(m-4.5)*u(7.5-m)}
 .func sq(j) {sw(floor((j - 20) / 3))}
 .func word(n) {sq(n - nslow*u(n - nslow + 0.5))}

@@ -24,7 +24,9 @@ def figures(folder):
 
 
 def run(spec, bench, corner, fclk="250000000.0"):
-    return figures(spec / bench / f"{corner}_fclk_{fclk}")
+    # a bench whose rows set no clock rate has folders named by the corner alone
+    folder = spec / bench / f"{corner}_fclk_{fclk}"
+    return figures(folder if folder.is_dir() else spec / bench / corner)
 
 
 def show(value, digits=1):

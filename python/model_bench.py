@@ -341,7 +341,7 @@ def main(mode):
     log(f"model SNDR: least {min(sndr):.2f} dB over {len(sndr)} runs")
 
     # the transistors on the same tone
-    log("transistor run of the sfdr deck (about 21 minutes at tt)")
+    log("transistor run of the sfdr deck (about 20 minutes at tt)")
     sfdr, circuit, sndr_tr = transistor_tone(header, netlist, fclk, vdd)
     figures["transistor_sfdr_dbc"] = sfdr
     figures["transistor_circuit_dbc"] = circuit

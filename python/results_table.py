@@ -7,7 +7,8 @@ from pathlib import Path
 
 LIMITS = "signoff/jujcap.limits.toml"
 CONFIG = "signoff/jujcap.toml"
-OWN = ("static_monotonic", "static_sfdr_mismatch", "latency_events_seen", "model_share_error")
+OWN = ("static_monotonic", "static_sfdr_mismatch", "latency_events_seen", "model_share_error",
+       "model_share_caps")
 
 
 def rows():
@@ -30,7 +31,7 @@ ARRAY_BENCHES = ("static", "sfdr", "settle", "swing", "latency")
 def source(row):
     """Model, schematic or extracted: what the row's figure was simulated on."""
     bench = row["figure"].split(".")[0]
-    if bench == "model_fit":
+    if bench in ("model_fit", "model_caps"):
         return "model"
     if bench == "model":
         return "model; extracted array" if row["name"] == "model_sfdr" else "model"

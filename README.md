@@ -29,32 +29,34 @@ every clock period and the last stage holds `VRB + (VRT - VRB) code / 256`.
 ## Results
 
 <!-- results-table -->
-From the CI run, `make test` on a clean clone of commit 4897a6b (2026-12-23, 91 minutes on 8 cores): build/signoff/jujcap/spec/values.csv of that run, generated into this table by
+From the CI run, `make test` on a clean clone of commit 5d1e3b9 (2026-12-24, 86 minutes on 8 cores): build/signoff/jujcap/spec/values.csv of that run, generated into this table by
 python/results_table.py. Netlist: as signoff reports it. Every bench that contains the array
-simulates its extracted netlist (capacitance only); "configured" marks the static bench, which
-holds the extracted array alone, and "schematic" a bench whose other blocks are schematics.
+simulates its extracted netlist (capacitance only); the column "From" says whether a figure
+is the model's, or a simulation of the extracted array and of schematics.
 
-| Row | What | Limit | tt | Worst (where) | Netlist | Status |
+| Row | What | Limit | tt | Worst (where) | From | Status |
 |---|---|---|---|---|---|---|
-| dnl | DNL, largest \|DNL\| of the static ramp, array alone, untrimmed | at most 0.5 LSB | 0.351 | 0.484 (ff_hot 250 MS/s sample 5) | configured | met |
-| inl | INL, largest \|INL\| of the static ramp, array alone, untrimmed | at most 1 LSB | 0.183 | 0.274 (ff_hot 250 MS/s sample 5) | configured | met |
-| sfdr | SFDR, whole DAC, 128-point coherent tone at bin 31, 250 MS/s | at least 42 dBc | 55.5 | 50.3 (ss_hot 250 MS/s) | schematic | met |
-| settle | Last stage settling error at the end of its phase, 250 MS/s | at most 0.5 LSB | 0.0694 | 0.451 (ss_hot 250 MS/s) | schematic | met |
-| swing | Full-scale differential swing against 300 mVpp, untrimmed | -1.5 to 1.5 dB | 0.045 | -0.649 (ff_hot 250 MS/s) | schematic | met |
-| latency | Latency spread over words and ping-pong paths (fixed latency) | at most 0 cycles | 0 | 0 (tt 250 MS/s) | schematic | met |
-| power | Total power while converting the SFDR tone, 250 MS/s | at most 10 mW | 7.03 | 7.03 (tt 250 MS/s) | schematic | met |
+| dnl | DNL, largest \|DNL\| of the static ramp, array alone, untrimmed | at most 0.5 LSB | 0.351 | 0.484 (ff_hot 250 MS/s sample 5) | extracted (array alone) | met |
+| inl | INL, largest \|INL\| of the static ramp, array alone, untrimmed | at most 1 LSB | 0.183 | 0.274 (ff_hot 250 MS/s sample 5) | extracted (array alone) | met |
+| sfdr | SFDR, whole DAC, 128-point coherent tone at bin 31, 250 MS/s | at least 42 dBc | 55.7 | 50.4 (ss_hot 250 MS/s) | extracted array, schematic elsewhere | met |
+| settle | Last stage settling error at the end of its phase, 250 MS/s | at most 0.5 LSB | 0.255 | 0.359 (ss_cold 250 MS/s) | extracted array, schematic elsewhere | met |
+| swing | Full-scale differential swing against 300 mVpp, untrimmed | -1.5 to 1.5 dB | 0.0508 | -0.642 (ff_hot 250 MS/s) | extracted array, schematic elsewhere | met |
+| latency | Latency spread over words and ping-pong paths (fixed latency) | at most 0 cycles | 0 | 0 (tt 250 MS/s) | extracted array, schematic elsewhere | met |
+| power | Total power while converting the SFDR tone, 250 MS/s | at most 10 mW | 7.12 | 7.12 (tt 250 MS/s) | extracted array, schematic elsewhere | met |
 | refbuf_stability | Overshoot of VRT and of VRB for a 2 mV step at each reference pin, with the array's load and decap (stability of the buffers' loops) | at most 10 % | 4.88 | 5.01 (ff_hot 250 MS/s) | schematic | met |
-| model_sfdr | \|model SFDR - transistor SFDR\| at the same tone | at most 3 dB | - | - | - | not built (pending) |
-| rtl | Deskew register bench failures | at most 0 failures | 0 | 0 (tt) | configured | met |
-| flow_period | Clock period that the flow constrains the deskew register to | at most 4 ns | - | - | - | not built (pending) |
-| flow_setup | Deskew register setup slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | - | - | - | not built (pending) |
-| flow_hold | Deskew register hold slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | - | - | - | not built (pending) |
-| flow_violations | Deskew register DRC, antenna and routing violations | at most 0 violations | - | - | - | not built (pending) |
-| sndr_model | SNDR across the Nyquist band on the model with kT/C noise and capacitor mismatch | at least 46 dB | - | - | - | not built (stretch) |
+| model_sfdr | \|model SFDR - transistor SFDR\| at the same tone | at most 3 dB | 1.24 | 1.24 (tt 250 MS/s) | model; extracted array | met |
+| rtl | Deskew register bench failures | at most 0 failures | 0 | 0 (tt) | RTL and gates | met |
+| flow_period | Clock period that the flow constrains the deskew register to | at most 4 ns | 4 | 4 (tt) | routed | met |
+| flow_setup | Deskew register setup slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | 0.228 | 0.228 (tt) | routed | met |
+| flow_hold | Deskew register hold slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | 0.156 | 0.156 (tt) | routed | met |
+| flow_violations | Deskew register DRC, antenna and routing violations | at most 0 violations | 0 | 0 (tt) | routed | met |
+| sndr_model | SNDR across the Nyquist band on the model with kT/C noise and capacitor mismatch | at least 46 dB | 45.1 | 45.1 (tt 250 MS/s) | model | missed (stretch) |
 | sfdr_400 | SFDR, whole DAC on transistors, 400 MS/s | at least 40 dBc | - | - | - | no value in this run (stretch: a run gave none; see below) |
-| static_monotonic | Least step between consecutive codes in any pairing of paths A and B (below 0: not monotonic) | at least 0 LSB | 0.649 | 0.516 (ff_hot 250 MS/s sample 5) | configured | met |
-| static_sfdr_mismatch | SFDR of the bin-31 tone built from each sample's path-A and path-B static levels (even words on A) | at least 42 dBc | 55 | 52.2 (ff_hot 250 MS/s sample 7) | configured | met |
-| latency_events_seen | Code steps and single-bit pulses whose output step is seen at no lag near the latency | at most 0 events | 0 | 0 (tt 250 MS/s) | schematic | met |
+| static_monotonic | Least step between consecutive codes in any pairing of paths A and B (below 0: not monotonic) | at least 0 LSB | 0.649 | 0.516 (ff_hot 250 MS/s sample 5) | extracted (array alone) | met |
+| static_sfdr_mismatch | SFDR of the bin-31 tone built from each sample's path-A and path-B static levels (even words on A) | at least 42 dBc | 55 | 52.2 (ff_hot 250 MS/s sample 7) | extracted (array alone) | met |
+| model_share_error | Largest charge-sharing error a - 1/2 of any stage pair in the model's parameters, from the array's capacitances at mid level, against the share-ratio limit | at most 100 ppm | 8.52 | 8.53 (ff_hot 250 MS/s) | model | met |
+| model_share_caps | The share error of the row model_share_error from the capacitance deck alone, the short bench that the unit-size fault runs | at most 100 ppm | 8.52 | 8.53 (ff_hot 250 MS/s) | model | met |
+| latency_events_seen | Code steps and single-bit pulses whose output step is seen at no lag near the latency | at most 0 events | 0 | 0 (tt 250 MS/s) | extracted array, schematic elsewhere | met |
 <!-- /results-table -->
 
 The 400 MS/s stretch row converts at tt and ff_hot only. At ss the clock generator's divide-by-two does
@@ -78,12 +80,33 @@ You need the tools listed below on the machine. Two commands do everything:
     make sim     # the whole DAC at the typical corner: prints SFDR, power and full-scale swing
     make test    # what CI runs (.ci/run): netlists, logic, layout, pytest, then signoff run at all four corners
 
-`make sim` takes about 30 minutes (on 2026-12-23 the sfdr run at tt took 25 minutes beside other runs, and the swing run about 5). `make test` runs the
+`make sim` takes about 40 minutes (in the CI run of commit 5d1e3b9 the sfdr run at tt took 35.5 minutes beside other runs, and the swing run 5). `make test` runs the
 benches eight at a time, and its log ends with the time of each simulation, the total core-minutes, the
 longest run and the pending list. The minutes of one core that each bench took in the run named in the
 results table, drawn into this table by python/datasheet_tables.py:
 
 <!-- bench-times -->
+| Bench | Runs | Core-minutes | Longest run (min) |
+|---|---|---|---|
+| static | 32 | 271.6 | 9.5 |
+| sfdr | 8 | 152.6 | 35.5 |
+| settle | 4 | 59.7 | 16.1 |
+| latency | 4 | 48.5 | 12.5 |
+| model_fit | 4 | 25.9 | 6.7 |
+| model | 1 | 24.7 | 24.7 |
+| swing | 4 | 18.9 | 5.2 |
+| timing_phases | 4 | 16.4 | 4.4 |
+| refbuf_tran | 4 | 6.8 | 1.8 |
+| stability | 4 | 1.7 | 0.4 |
+| model_caps | 4 | 0.9 | 0.3 |
+| flow | 1 | 0.9 | 0.9 |
+| sw_residue | 4 | 0.5 | 0.2 |
+| msb_pc | 4 | 0.3 | 0.1 |
+| driver_hd | 4 | 0.1 | 0.0 |
+| rtl | 1 | 0.0 | 0.0 |
+| bias_currents | 4 | 0.0 | 0.0 |
+| sw_ron | 2 | 0.0 | 0.0 |
+| all | 93 | 629.6 | 35.5 |
 <!-- /bench-times -->
 
 The CI budget is 300 core-minutes with no simulation over 30 minutes. It is not met (pending row

@@ -122,16 +122,49 @@ runs of 2026-12-22):
 ## Performance
 
 <!-- results-table -->
+From the CI run, `make test` on a clean clone of commit 5d1e3b9 (2026-12-24, 86 minutes on 8 cores): build/signoff/jujcap/spec/values.csv of that run, generated into this table by
+python/results_table.py. Netlist: as signoff reports it. Every bench that contains the array
+simulates its extracted netlist (capacitance only); the column "From" says whether a figure
+is the model's, or a simulation of the extracted array and of schematics.
+
+| Row | What | Limit | tt | Worst (where) | From | Status |
+|---|---|---|---|---|---|---|
+| dnl | DNL, largest \|DNL\| of the static ramp, array alone, untrimmed | at most 0.5 LSB | 0.351 | 0.484 (ff_hot 250 MS/s sample 5) | extracted (array alone) | met |
+| inl | INL, largest \|INL\| of the static ramp, array alone, untrimmed | at most 1 LSB | 0.183 | 0.274 (ff_hot 250 MS/s sample 5) | extracted (array alone) | met |
+| sfdr | SFDR, whole DAC, 128-point coherent tone at bin 31, 250 MS/s | at least 42 dBc | 55.7 | 50.4 (ss_hot 250 MS/s) | extracted array, schematic elsewhere | met |
+| settle | Last stage settling error at the end of its phase, 250 MS/s | at most 0.5 LSB | 0.255 | 0.359 (ss_cold 250 MS/s) | extracted array, schematic elsewhere | met |
+| swing | Full-scale differential swing against 300 mVpp, untrimmed | -1.5 to 1.5 dB | 0.0508 | -0.642 (ff_hot 250 MS/s) | extracted array, schematic elsewhere | met |
+| latency | Latency spread over words and ping-pong paths (fixed latency) | at most 0 cycles | 0 | 0 (tt 250 MS/s) | extracted array, schematic elsewhere | met |
+| power | Total power while converting the SFDR tone, 250 MS/s | at most 10 mW | 7.12 | 7.12 (tt 250 MS/s) | extracted array, schematic elsewhere | met |
+| refbuf_stability | Overshoot of VRT and of VRB for a 2 mV step at each reference pin, with the array's load and decap (stability of the buffers' loops) | at most 10 % | 4.88 | 5.01 (ff_hot 250 MS/s) | schematic | met |
+| model_sfdr | \|model SFDR - transistor SFDR\| at the same tone | at most 3 dB | 1.24 | 1.24 (tt 250 MS/s) | model; extracted array | met |
+| rtl | Deskew register bench failures | at most 0 failures | 0 | 0 (tt) | RTL and gates | met |
+| flow_period | Clock period that the flow constrains the deskew register to | at most 4 ns | 4 | 4 (tt) | routed | met |
+| flow_setup | Deskew register setup slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | 0.228 | 0.228 (tt) | routed | met |
+| flow_hold | Deskew register hold slack after routing, worst of the slow and fast corners with a 5% derate | at least 0 ns | 0.156 | 0.156 (tt) | routed | met |
+| flow_violations | Deskew register DRC, antenna and routing violations | at most 0 violations | 0 | 0 (tt) | routed | met |
+| sndr_model | SNDR across the Nyquist band on the model with kT/C noise and capacitor mismatch | at least 46 dB | 45.1 | 45.1 (tt 250 MS/s) | model | missed (stretch) |
+| sfdr_400 | SFDR, whole DAC on transistors, 400 MS/s | at least 40 dBc | - | - | - | no value in this run (stretch: a run gave none; see below) |
+| static_monotonic | Least step between consecutive codes in any pairing of paths A and B (below 0: not monotonic) | at least 0 LSB | 0.649 | 0.516 (ff_hot 250 MS/s sample 5) | extracted (array alone) | met |
+| static_sfdr_mismatch | SFDR of the bin-31 tone built from each sample's path-A and path-B static levels (even words on A) | at least 42 dBc | 55 | 52.2 (ff_hot 250 MS/s sample 7) | extracted (array alone) | met |
+| model_share_error | Largest charge-sharing error a - 1/2 of any stage pair in the model's parameters, from the array's capacitances at mid level, against the share-ratio limit | at most 100 ppm | 8.52 | 8.53 (ff_hot 250 MS/s) | model | met |
+| model_share_caps | The share error of the row model_share_error from the capacitance deck alone, the short bench that the unit-size fault runs | at most 100 ppm | 8.52 | 8.53 (ff_hot 250 MS/s) | model | met |
+| latency_events_seen | Code steps and single-bit pulses whose output step is seen at no lag near the latency | at most 0 events | 0 | 0 (tt 250 MS/s) | extracted array, schematic elsewhere | met |
 <!-- /results-table -->
 
-The tables of this section are drawn by `make tables` from a finished CI run. The CI run of commit
-f4e17e0 had not finished when this page was written, so the results table above and the tables below are
-empty. The README's results table is that of the CI run of commit 4897a6b.
+The tables of this section are drawn by `make tables` from a finished CI run, here the CI run of commit
+5d1e3b9, as is the README's results table.
 
 Whole DAC at each corner, from the same run (sfdr bench, 128 period means, tone at bin 31, extracted
 array, schematic elsewhere), drawn into this table by python/datasheet_tables.py:
 
 <!-- corner-table -->
+| Corner | SFDR 250 MS/s (dBc) | SNDR (dB) | HD3 (dBc) | Image (dBc) | Circuit (dBc) | Power 250 MS/s (mW) | SFDR 400 MS/s (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | 55.7 | 48.5 | -55.7 | -70.4 | 54.9 | 7.12 | 56.2 |
+| ss_cold | 55.0 | 48.4 | -55.0 | -66.5 | 53.4 | 5.48 | 7.1 |
+| ss_hot | 50.4 | 41.7 | -52.8 | -53.6 | 50.1 | 5.65 | no value |
+| ff_hot | 52.0 | 47.5 | -52.0 | -75.6 | 50.3 | 8.30 | 52.6 |
 <!-- /corner-table -->
 
 Circuit is the largest spur of the output less an ideal DAC of the same codes, with gain, offset and the
@@ -159,6 +192,26 @@ From the same run (`model` at tt, `model_fit` at each corner), drawn into this t
 python/datasheet_tables.py. These are model figures unless the column says transistors.
 
 <!-- model-table -->
+| Figure at tt | Model | Transistors |
+|---|---|---|
+| SFDR, bin 31 of 128 (dBc) | 54.29 | 55.53 |
+| Circuit distortion (dBc) | 54.15 | 53.24 |
+| HD3 (dBc) | -54.29 | - |
+| Image at fs/2 - fin (dBc) | -73.24 | - |
+| SNDR, least over 9 tones and 8 seeds (dB) | 45.13 | - |
+| SNDR, mean (dB), against the transistor run's one tone | 46.37 | 48.74 |
+| Gap of SFDR, model against transistors (dB) | 1.24 | |
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Largest share error (ppm) | 8.5 | 7.8 | 7.8 | 8.5 |
+| Output recursion a, path A | 0.6750 | 0.6778 | 0.6852 | 0.6668 |
+| Share time constant (ps) | 55.6 | 97.0 | 103.8 | 47.2 |
+| Hand-over step slope (ppm) | 3223 | 3931 | 4461 | 4369 |
+| Hand-over step, A against B (uV) | 140.1 | 171.7 | 173.8 | 169.1 |
+| Driver gain | 0.9063 | 0.9686 | 0.8585 | 0.8348 |
+| Driver HD3, held levels at full scale (dBc) | -47.3 | -47.8 | -47.5 | -44.7 |
+| Model SFDR (dBc) | 54.3 | 54.7 | 54.3 | 52.2 |
 <!-- /model-table -->
 
 Across the band the model's SFDR is set by the driver's HD3 at low tones (47.4 dBc at 1.7 MHz at tt) and
@@ -176,6 +229,13 @@ Power at tt from the block benches of the same run. Each block is simulated alon
 the parts do not add up exactly to the whole DAC's figure.
 
 <!-- power-table -->
+| Part at tt | Bench | Power (mW) |
+|---|---|---|
+| Analog blocks at their operating point (bias, reference buffers, driver) | bias_currents | 4.75 |
+| Driver alone, converting a full-scale tone | driver_hd | 3.02 |
+| Reference buffers alone, under the array's load | refbuf_tran | 1.55 |
+| Clock generator and stage buffers with their loads | timing_phases | 1.82 |
+| Whole DAC converting the SFDR tone | sfdr | 7.12 |
 <!-- /power-table -->
 
 The specification holds power at 10 mW at the typical corner.

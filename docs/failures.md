@@ -449,3 +449,19 @@ Each failure met while building Jujcap: symptom, cause, fix. Newest last.
 - Fix: 20 words of code 0 lead the pattern in each half instead of 12, so that the compared words and the
   held levels that scale them come after that move; each run is 17 % longer. At ss_hot the row reads
   0.217 LSB at a code step (`signoff sim` at ss_hot, 2026-12-24), and the first compared words 0.10 LSB.
+
+## The model fit left CI with its row
+- Symptom: the clean-clone CI run of commit 56e01be ran no model_fit bench, whose parameters at each corner
+  feed the datasheet's model table.
+- Cause: signoff runs a bench only for a row that reads it, and the row model_share_error had moved to the
+  new capacitance bench model_caps.
+- Fix: model_share_error reads model_fit again, and a row of its own, model_share_caps, reads model_caps
+  for the planted unit-size fault (CI run of commit 5d1e3b9: model_fit at all four corners, the three
+  faults in 58 s).
+
+## A block's power missing from the datasheet's power table
+- Symptom: `make tables` on the CI run of commit 5d1e3b9 wrote "no value" for bias_currents, whose run at
+  tt printed power_analog_mw = 4.75.
+- Cause: python/datasheet_tables.py looked for the folder tt_fclk_250000000.0, and a bench whose rows set
+  no clock rate has a folder named by the corner alone.
+- Fix: it falls back to the corner's name.
